@@ -1,0 +1,36 @@
+* Coquia cmrr bench: differential gain and a 50 mV common-mode tone at 1 MHz
+.include netlists.spice
+
+vsupply supply 0 {vdd}
+vcm vcm_src 0 0.4
+vdiff tissue_p tissue_n dc 0 ac 1
+vtissue tissue_n 0 dc 0 sin(0 50m 1meg)
+vtone_p tone_p 0 0.4
+vtone_n tone_n 0 0.4
+vtest test 0 0
+vtck tck 0 0
+xrig supply tissue_p tissue_n tone_p tone_n test tck vcm_src outp outn rig
+
+.options reltol=1e-6 vntol=1e-9
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let out_offset_mv = 1e3 * (v(outp) - v(outn))
+print out_offset_mv
+
+ac dec 20 1k 10meg
+let gdiff = mag(v(outp) - v(outn))
+meas ac gdm_10k find gdiff at=10k
+meas ac gdm_1m find gdiff at=1meg
+
+alter @vdiff[acmag] = 0
+alter @vtissue[acmag] = 1
+ac dec 20 1k 10meg
+let gcm = mag(v(outp) - v(outn))
+meas ac gcm_1m find gcm at=1meg
+
+save v(outp) v(outn)
+tran 2n 12u 0 2n
+wrdata cmrr.txt v(outp) v(outn)
+.endc

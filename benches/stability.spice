@@ -1,0 +1,84 @@
+* Coquia stability bench: loop gain of the input, op-amp and CMFB loops
+.include netlists.spice
+
+* The macro as in netlist/coquia.spice, with each loop opened at its break for a
+* double injection (a series voltage run, then a shunt current run).
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+vcm vcm_src 0 0.4
+rvcm vcm_src vcm 100
+vtissue_p tissue_p 0 0
+vtissue_n tissue_n 0 0
+xprobe tissue_p tissue_n inp_pad inn_pad vcm probe
+vtone_p tone_p 0 0.4
+vtone_n tone_n 0 0.4
+vtest test 0 0
+vtck tck 0 0
+xcore vdd 0 inp_pad inn_pad vcm tone_p tone_n test tck outp outn
++ o1 o2 g1 g2 vgp vgn amp_p amp_n cmc_out cmc_in coquia_core
+cload_p outp 0 2p
+cload_n outn 0 2p
+
+* input loop, both halves
+vbreak_i1 g1 o2 dc 0 ac 0
+vbreak_i2 g2 o1 dc 0 ac 0
+iinject_i1 0 o2 dc 0 ac 0
+iinject_i2 0 o1 dc 0 ac 0
+
+* op-amp loop, both halves
+vbreak_a1 amp_p vgp dc 0 ac 0
+vbreak_a2 amp_n vgn dc 0 ac 0
+iinject_a1 0 vgp dc 0 ac 0
+iinject_a2 0 vgn dc 0 ac 0
+
+* common-mode feedback loop
+vbreak_c cmc_in cmc_out dc 0 ac 0
+iinject_c 0 cmc_out dc 0 ac 0
+
+* One break is driven at a time, since the halves of a loop need not be equal.
+.control
+set wr_singlescale
+set wr_vecnames
+
+alter @vbreak_i1[acmag] = 1
+ac dec 20 1k 1g
+wrdata input_v1.txt v(o2) v(o1) v(g1) v(g2)
+alter @vbreak_i1[acmag] = 0
+alter @vbreak_i2[acmag] = 1
+ac dec 20 1k 1g
+wrdata input_v2.txt v(o2) v(o1) v(g1) v(g2)
+alter @vbreak_i2[acmag] = 0
+alter @iinject_i1[acmag] = 1
+ac dec 20 1k 1g
+wrdata input_i1.txt v(o2) v(o1) i(vbreak_i1) i(vbreak_i2)
+alter @iinject_i1[acmag] = 0
+alter @iinject_i2[acmag] = 1
+ac dec 20 1k 1g
+wrdata input_i2.txt v(o2) v(o1) i(vbreak_i1) i(vbreak_i2)
+alter @iinject_i2[acmag] = 0
+
+alter @vbreak_a1[acmag] = 1
+ac dec 20 1k 1g
+wrdata output_v1.txt v(vgp) v(vgn) v(amp_p) v(amp_n)
+alter @vbreak_a1[acmag] = 0
+alter @vbreak_a2[acmag] = 1
+ac dec 20 1k 1g
+wrdata output_v2.txt v(vgp) v(vgn) v(amp_p) v(amp_n)
+alter @vbreak_a2[acmag] = 0
+alter @iinject_a1[acmag] = 1
+ac dec 20 1k 1g
+wrdata output_i1.txt v(vgp) v(vgn) i(vbreak_a1) i(vbreak_a2)
+alter @iinject_a1[acmag] = 0
+alter @iinject_a2[acmag] = 1
+ac dec 20 1k 1g
+wrdata output_i2.txt v(vgp) v(vgn) i(vbreak_a1) i(vbreak_a2)
+alter @iinject_a2[acmag] = 0
+
+alter @vbreak_c[acmag] = 1
+ac dec 20 1k 1g
+wrdata cmfb_v1.txt v(cmc_out) v(cmc_in)
+alter @vbreak_c[acmag] = 0
+alter @iinject_c[acmag] = 1
+ac dec 20 1k 1g
+wrdata cmfb_i1.txt v(cmc_out) i(vbreak_c)
+.endc

@@ -1,0 +1,24 @@
+* Coquia testpath bench: tester tone through the 1:100 dividers against the probe path
+.include netlists.spice
+
+* A 1 mV peak tone reaches the inputs both ways: from the tissue in normal mode, and
+* as 100 mV peak on TONE_P and TONE_N once three TCK edges have entered TONE. TCK
+* then stays low, so the sequencer holds TONE. Each tone runs only in its own
+* state, so leakage through an open switch can't add to the other reading.
+vsupply supply 0 {vdd}
+vcm vcm_src 0 0.4
+bsignal tissue_p tissue_n v = '1m * sin(2 * pi * 100k * time) * (time < 40u)'
+vtissue tissue_n 0 dc 0
+vtone_p tone_p 0 dc 0.4 sin(0.4 50m 100k 50u)
+vtone_n tone_n 0 dc 0.4 sin(0.4 -50m 100k 50u)
+vtest test 0 pwl(0 0 48u 0 48.005u {vdd})
+vtck tck 0 pulse(0 {vdd} 49u 2n 2n 0.5u 1u 3)
+xrig supply tissue_p tissue_n tone_p tone_n test tck vcm_src outp outn rig
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(xrig.xdut.xcore.inp) v(xrig.xdut.xcore.inn)
+tran 10n 90u 0 10n
+wrdata testpath.txt v(outp) v(outn) v(xrig.xdut.xcore.inp) v(xrig.xdut.xcore.inn)
+.endc

@@ -1,0 +1,1 @@
+"""Measurements on ngspice output that ngspice can't make itself."""

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Settling of the bias and input-stage currents after the startup bench's supply ramps."""
+import math
+
+from measure import waves
+
+# each ramp: start and end (s)
+RAMPS = {"fast": (1e-6, 2e-6), "slow": (1e-6, 1.001e-3)}
+CURRENTS = ("bias", "ms1", "ms2")
+TOLERANCE = 0.05
+
+
+def settling(folder):
+    """Settling time (s) of every current from the start of each ramp, by current and ramp."""
+    table = waves.read_table(folder / "startup.txt")
+    time = waves.column(table, "time")
+    found = {}
+    for ramp, (start, _) in RAMPS.items():
+        for current in CURRENTS:
+            values = waves.column(table, f"{current}_{ramp}")
+            if values[-1] <= 0:
+                raise waves.MeasureError(f"{current} carries no current at the end of the {ramp} ramp")
+            try:
+                found[current, ramp] = waves.settle_time(time, values, start, TOLERANCE)
+            except waves.MeasureError as error:
+                if "not settled" not in str(error):
+                    raise
+                found[current, ramp] = math.inf
+    return found
+
+
+def measure(folder):
+    """settle_us counts from the end of the ramp, and is zero where every current was
+    within 5% before the ramp ended."""
+    times = settling(folder)
+    after = [max(0.0, value - (RAMPS[ramp][1] - RAMPS[ramp][0])) for (_, ramp), value in times.items()]
+    figures = {f"settle_{current}_{ramp}_from_ramp_start_us": value * 1e6 for (current, ramp), value in times.items()}
+    waves.report(settle_us=max(after) * 1e6, **figures)
+
+
+if __name__ == "__main__":
+    waves.main(measure)

@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""Write the synthesised sequencer as a SPICE subcircuit of kit standard cells."""
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+PORTS = ["TEST", "TCK", "PAD_REQ", "TONE_REQ", "SHORT_REQ", "VDD", "VSS"]
+SUPPLIES = ("VDD", "VSS")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_headers(text):
+    headers = {}
+    lines = text.splitlines()
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        if re.match(r"(?i)^\s*\.subckt\s", line):
+            # gather continuation lines of the header
+            words = line.split()[1:]
+            while index + 1 < len(lines) and lines[index + 1].startswith("+"):
+                index += 1
+                words += lines[index][1:].split()
+            pins = [word for word in words[1:] if "=" not in word]
+            headers[words[0]] = pins
+        index += 1
+    return headers
+
+
+def net_names(module):
+    names = {}
+    for port, info in module["ports"].items():
+        bits = info["bits"]
+        for position, bit in enumerate(bits):
+            names[bit] = port.upper() if len(bits) == 1 else f"{port.upper()}_{position}"
+    # readable names from the RTL, then numbered ones for what is left
+    ordered = sorted(module["netnames"].items(), key=lambda item: (item[1].get("hide_name", 0), item[0]))
+    for name, info in ordered:
+        bits = info["bits"]
+        clean = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+        for position, bit in enumerate(bits):
+            if not isinstance(bit, int) or bit in names:
+                continue
+            if info.get("hide_name", 0):
+                names[bit] = f"n{bit}"
+            else:
+                names[bit] = clean if len(bits) == 1 else f"{clean}_{position}"
+    used = {}
+    for bit, name in sorted(names.items(), key=lambda item: str(item[0])):
+        count = used.get(name.lower(), 0)
+        used[name.lower()] = count + 1
+        if count:
+            names[bit] = f"{name}_{count}"
+    return names
+
+
+def convert(design, headers, top):
+    if top not in design.get("modules", {}):
+        raise NetlistError(f"module {top} is not in the JSON netlist")
+    module = design["modules"][top]
+    ports = {name.upper(): info for name, info in module["ports"].items()}
+    expected = [port for port in PORTS if port not in SUPPLIES]
+    if sorted(ports) != sorted(expected):
+        raise NetlistError(f"module ports {sorted(ports)} differ from {sorted(expected)}")
+    names = net_names(module)
+
+    drivers = {}
+    for port, info in ports.items():
+        if info["direction"] == "input":
+            for bit in info["bits"]:
+                drivers.setdefault(bit, []).append(f"port {port}")
+    for cell_name, cell in module["cells"].items():
+        directions = cell.get("port_directions")
+        if not directions:
+            raise NetlistError(f"cell {cell_name} has no pin directions")
+        for pin, bits in cell["connections"].items():
+            if directions.get(pin) == "output":
+                for bit in bits:
+                    drivers.setdefault(bit, []).append(f"{cell_name}.{pin}")
+    for bit, sources in drivers.items():
+        if isinstance(bit, int) and len(sources) > 1:
+            raise NetlistError(f"net {names.get(bit, bit)} has several drivers: {', '.join(sources)}")
+
+    lines = []
+    for count, (cell_name, cell) in enumerate(sorted(module["cells"].items()), start=1):
+        kind = cell["type"]
+        if kind not in headers:
+            raise NetlistError(f"cell {cell_name} of type {kind} is not in the kit netlist")
+        connections = {pin.upper(): bits for pin, bits in cell["connections"].items()}
+        directions = {pin.upper(): way for pin, way in cell["port_directions"].items()}
+        extra = set(connections) - {pin.upper() for pin in headers[kind]}
+        if extra:
+            raise NetlistError(f"cell {cell_name} ({kind}) has pins {sorted(extra)} that the kit cell lacks")
+        nodes = []
+        for pin in headers[kind]:
+            key = pin.upper()
+            if key in SUPPLIES:
+                nodes.append(key)
+                continue
+            bits = connections.get(key)
+            if not bits:
+                raise NetlistError(f"pin {pin} of cell {cell_name} ({kind}) is unconnected")
+            if len(bits) != 1:
+                raise NetlistError(f"pin {pin} of cell {cell_name} carries {len(bits)} bits")
+            bit = bits[0]
+            if bit in ("0", "1"):
+                if directions.get(key) != "input":
+                    raise NetlistError(f"output {pin} of cell {cell_name} is tied to a constant")
+                nodes.append("VDD" if bit == "1" else "VSS")
+                continue
+            if not isinstance(bit, int):
+                raise NetlistError(f"pin {pin} of cell {cell_name} is tied to the constant {bit!r}")
+            name = names.setdefault(bit, f"n{bit}")
+            if directions.get(key) == "input" and bit not in drivers:
+                raise NetlistError(f"pin {pin} of cell {cell_name} is on net {name}, which nothing drives")
+            nodes.append(name)
+        lines.append(f"X{count} {' '.join(nodes)} {kind}")
+
+    for port, info in ports.items():
+        for bit in info["bits"]:
+            if not isinstance(bit, int):
+                raise NetlistError(f"port {port} is tied to the constant {bit!r}")
+            if info["direction"] == "output":
+                sources = drivers.get(bit, [])
+                if not sources or sources[0].startswith("port "):
+                    raise NetlistError(f"output {port} is driven by no cell")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("json", type=Path)
+    parser.add_argument("kit", type=Path, help="the kit's standard-cell SPICE netlist")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--top", default="cfia_seq")
+    arguments = parser.parse_args()
+    try:
+        design = json.loads(arguments.json.read_text())
+        headers = kit_headers(arguments.kit.read_text())
+        if not headers:
+            raise NetlistError(f"{arguments.kit} holds no .subckt")
+        lines = convert(design, headers, arguments.top)
+    except (OSError, ValueError, KeyError, NetlistError) as error:
+        sys.exit(f"seq_to_spice: {error}")
+    text = [
+        f"* Generated by scripts/seq_to_spice.py from {arguments.json.name}, do not edit",
+        f".subckt {arguments.top} {' '.join(PORTS)}",
+        *lines,
+        f".ends {arguments.top}",
+    ]
+    arguments.output.write_text("\n".join(text) + "\n")
+
+
+if __name__ == "__main__":
+    main()
