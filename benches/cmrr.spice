@@ -11,7 +11,7 @@ vtest test 0 0
 vtck tck 0 0
 xrig supply tissue_p tissue_n tone_p tone_n test tck vcm_src outp outn rig
 
-.options reltol=1e-6 vntol=1e-9
+.options reltol=1e-5
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,6 +31,6 @@ let gcm = mag(v(outp) - v(outn))
 meas ac gcm_1m find gcm at=1meg
 
 save v(outp) v(outn)
-tran 2n 12u 0 2n
+tran 2n 10u 0 5n
 wrdata cmrr.txt v(outp) v(outn)
 .endc

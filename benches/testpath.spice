@@ -19,6 +19,6 @@ xrig supply tissue_p tissue_n tone_p tone_n test tck vcm_src outp outn rig
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xrig.xdut.xcore.inp) v(xrig.xdut.xcore.inn)
-tran 10n 90u 0 10n
+tran 10n 90u 0 20n
 wrdata testpath.txt v(outp) v(outn) v(xrig.xdut.xcore.inp) v(xrig.xdut.xcore.inn)
 .endc

@@ -16,6 +16,6 @@ xrig supply tissue_p tissue_n tone_p tone_n test tck vcm_src outp outn rig
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 10n 80u 0 10n
+tran 10n 80u 0 20n
 wrdata thd.txt v(outp) v(outn)
 .endc

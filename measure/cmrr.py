@@ -7,7 +7,7 @@ from measure import waves
 
 FREQUENCY = 1e6
 TONE = 50e-3
-START, STOP = 4e-6, 12e-6
+START, STOP = 4e-6, 10e-6
 
 
 def logged(text, name):

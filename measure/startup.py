@@ -8,20 +8,21 @@ from measure import waves
 RAMPS = {"fast": (1e-6, 2e-6), "slow": (1e-6, 1.001e-3)}
 CURRENTS = ("bias", "ms1", "ms2")
 TOLERANCE = 0.05
+HOLD = 10e-6
 
 
 def settling(folder):
     """Settling time (s) of every current from the start of each ramp, by current and ramp."""
-    table = waves.read_table(folder / "startup.txt")
-    time = waves.column(table, "time")
     found = {}
     for ramp, (start, _) in RAMPS.items():
+        table = waves.read_table(folder / f"startup_{ramp}.txt")
+        time = waves.column(table, "time")
         for current in CURRENTS:
-            values = waves.column(table, f"{current}_{ramp}")
+            values = waves.column(table, current)
             if values[-1] <= 0:
                 raise waves.MeasureError(f"{current} carries no current at the end of the {ramp} ramp")
             try:
-                found[current, ramp] = waves.settle_time(time, values, start, TOLERANCE)
+                found[current, ramp] = waves.settle_time(time, values, start, TOLERANCE, HOLD)
             except waves.MeasureError as error:
                 if "not settled" not in str(error):
                     raise

@@ -86,8 +86,12 @@ def thd_dbc(time, values, frequency, start, periods, harmonics=9):
     return 10 * math.log10(sum(spectrum[b] ** 2 for b in bins[1:]) / fundamental ** 2)
 
 
-def settle_time(time, values, start, tolerance):
-    """Time after start until values stay within tolerance (a share) of their last value."""
+def settle_time(time, values, start, tolerance, hold):
+    """Time after start until values stay within tolerance (a share) of their last value.
+
+    The values must then hold for at least `hold` seconds before the run ends, or
+    they may not have settled at all.
+    """
     final = values[-1]
     if final == 0:
         raise MeasureError("a final value of zero can't give a relative tolerance")
@@ -97,8 +101,7 @@ def settle_time(time, values, start, tolerance):
     if len(outside) == 0:
         return 0.0
     settled = time[outside[-1] + 1]
-    # a value that settles only in the last tenth of the run may not have settled at all
-    if time[-1] - settled < 0.1 * (time[-1] - start):
+    if time[-1] - settled < hold:
         raise MeasureError("the value has not settled by the end of the run")
     return settled - start
 

@@ -47,14 +47,12 @@ def test_stability_without_a_table_fails(tmp_path):
 
 @pytest.mark.parametrize("slower", ["fast", "slow"])
 def test_startup_takes_the_slower_ramp(tmp_path, slower, capsys):
-    time = np.linspace(0, 1.25e-3, 125001)
     taus = {"fast": 2e-6, "slow": 2e-6}
     taus[slower] = 6e-6
-    vectors = {}
     for ramp, (_, end) in startup.RAMPS.items():
-        for current in startup.CURRENTS:
-            vectors[f"{current}_{ramp}"] = np.where(time < end, 0.0, 50e-6 * (1 - np.exp(-(time - end) / taus[ramp])))
-    write_table(tmp_path / "startup.txt", "time", time, vectors)
+        time = np.linspace(0, end + 100e-6, 200001)
+        vectors = {current: np.where(time < end, 0.0, 50e-6 * (1 - np.exp(-(time - end) / taus[ramp]))) for current in startup.CURRENTS}
+        write_table(tmp_path / f"startup_{ramp}.txt", "time", time, vectors)
     startup.measure(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["settle_us"]) == pytest.approx(6 * math.log(20), rel=0.01)
@@ -65,9 +63,11 @@ def test_startup_takes_the_slower_ramp(tmp_path, slower, capsys):
 
 def test_startup_with_a_dead_current_fails(tmp_path):
     time = np.linspace(0, 1.25e-3, 1001)
-    vectors = {f"{current}_{ramp}": np.ones_like(time) for ramp in startup.RAMPS for current in startup.CURRENTS}
-    vectors["ms1_slow"] = np.zeros_like(time)
-    write_table(tmp_path / "startup.txt", "time", time, vectors)
+    for ramp in startup.RAMPS:
+        vectors = {current: np.ones_like(time) for current in startup.CURRENTS}
+        if ramp == "slow":
+            vectors["ms1"] = np.zeros_like(time)
+        write_table(tmp_path / f"startup_{ramp}.txt", "time", time, vectors)
     with pytest.raises(waves.MeasureError):
         startup.measure(tmp_path)
 
@@ -164,12 +164,10 @@ def test_cmrr_without_the_ac_gain_fails(tmp_path):
 
 
 def test_startup_within_the_ramp_counts_zero(tmp_path, capsys):
-    time = np.linspace(0, 1.25e-3, 125001)
-    vectors = {}
-    for ramp, (start, _) in startup.RAMPS.items():
-        for current in startup.CURRENTS:
-            vectors[f"{current}_{ramp}"] = np.where(time < start, 0.0, 50e-6 * (1 - np.exp(-(time - start) / 50e-9)))
-    write_table(tmp_path / "startup.txt", "time", time, vectors)
+    for ramp, (start, end) in startup.RAMPS.items():
+        time = np.linspace(0, end + 100e-6, 200001)
+        vectors = {current: np.where(time < start, 0.0, 50e-6 * (1 - np.exp(-(time - start) / 50e-9))) for current in startup.CURRENTS}
+        write_table(tmp_path / f"startup_{ramp}.txt", "time", time, vectors)
     startup.measure(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["settle_us"]) == 0

@@ -64,14 +64,15 @@ def test_settle_time_of_an_exponential():
     time = np.linspace(0, 100e-6, 100001)
     start, tau = 10e-6, 5e-6
     values = np.where(time < start, 0.0, 1 - np.exp(-(time - start) / tau))
-    assert waves.settle_time(time, values, start, 0.05) == pytest.approx(tau * math.log(20), rel=1e-3)
+    assert waves.settle_time(time, values, start, 0.05, 10e-6) == pytest.approx(tau * math.log(20), rel=1e-3)
 
 
 def test_settle_time_fails_when_unsettled():
     time = np.linspace(0, 10e-6, 1001)
-    values = np.where(time < time[-2], 1.0, 2.0)
+    values = np.where(time < 9.5e-6, 1.0, 2.0)
     with pytest.raises(waves.MeasureError):
-        waves.settle_time(time, values, 1e-6, 0.05)
+        waves.settle_time(time, values, 1e-6, 0.05, 1e-6)
+    assert waves.settle_time(time, values, 1e-6, 0.05, 0.4e-6) == pytest.approx(8.5e-6, abs=2e-8)
 
 
 def two_pole(frequency, dc=100.0, first=1e4, second=5e6):

@@ -1,0 +1,72 @@
+# Coquia
+
+Coquia is a current-feedback instrumentation amplifier hard macro for IHP SG13G2 (sg13_lv devices, 1.2 V supply). It amplifies the voltage between the two sensing electrodes of a tetrapolar bioimpedance probe by 50 V/V from 1 kHz to beyond 1.2 MHz and drives it differentially into 2 pF a side, with the output common mode at VCM (0.4 V). A test mode lets a production tester prove the analog path on the die: the pads are opened, and the tester's tone enters through on-chip 1:100 rppd dividers, or the inputs are shorted to read offset and noise.
+
+The input stage is a local current-feedback loop. A PMOS pair Mi with the degeneration resistor R1 between its sources is held at equal currents by a loop amplifier that drives the feedback pair Ms, so the input voltage appears across R1. Cascoded replicas of Ms copy the signal current I0 ± vin/R1 into the virtual grounds of a fully differential transresistance stage, whose R2 (26 units of the R1 resistor) sets the gain G = 2·(R2/R1)·T/(1+T). The design follows the local-feedback amplifier analysed in chapter 4 of E. E. Hernández Sanabria, "Design of an instrumentation amplifier in CMOS technology for the application of electrical bioimpedance spectroscopy" (master's thesis, Universidad Industrial de Santander, 2018), moved to a single 1.2 V supply.
+
+```
+ INP_PAD ──[pad sw]──┬── INP ──┐                 O1,O2                  ┌──► OUTP
+ INN_PAD ──[pad sw]──┼── INN ──┤ cfia_input ───────────► cfia_output ───┼──► OUTN
+ TONE_P ──99R──TP──1R──VCM     │ Mi Md Ms R1 CN A        replicas, TIA, │
+ TONE_N ──99R──TN──1R──VCM     │                         R2||C2 a side  │
+   TP,TN ──[tone sw]──► INP,INN                              ▲ CMC      │
+   VCM ──[short sw]──► INP,INN                      cfia_cmfb ◄─────────┘
+ TEST, TCK ──► cfia_seq ──► pad_req, tone_req, short_req ──► cfia_testnet (interlocked drivers)
+ cfia_bias ──► VBN, VBP to every block
+```
+
+## Results
+
+Every figure below comes from the transistor netlist of the schematics (with estimated wire loads), not from a layout, and was made by `signoff run signoff/coquia.toml` on the benches named. Limits are the specification's.
+
+RESULTS_TABLE
+
+The whole table, with every corner, is written to build/signoff/coquia/spec/table.md by each run. What is not met or not built yet is listed in signoff/pending.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V), ground |
+| INP_PAD, INN_PAD | analog in | sensing electrodes, through off-chip blocking capacitors, biased at VCM by the probe network |
+| VCM | analog in | 0.4 V electrode bias from the system; biases the inputs in the test states and sets the output common mode |
+| TONE_P, TONE_N | analog in | tester tone, divided 1:100 onto the inputs in TONE |
+| TEST | digital in | 1 opens the pad switches and enables the sequencer; weak on-chip pull-down |
+| TCK | digital in | tester clock; each rising edge steps the sequencer |
+| OUTP, OUTN | analog out | differential output, common mode VCM, 2 pF each |
+
+## Test mode
+
+TEST low resets the sequencer asynchronously to NORMAL. TEST high opens the pad switches at once. The first two rising TCK edges pass TEST through a two-flip-flop synchroniser, the third enters TONE, and every further edge steps GAP, SHORT, GAP, TONE and so on. TEST may change only while TCK is low and at least half a TCK period before the next rising edge, which makes the edge count exact. The switch drivers in cfia_testnet are interlocked, so a pad gate rises only after both test gates have fallen and the other way round.
+
+| State | Pad switches | Tone switches | Short switches | Used for |
+|---|---|---|---|---|
+| NORMAL | on | off | off | probe measurement |
+| GAP | off | off | off | break before make |
+| TONE | off | on | off | gain of the whole path, tone 1:100 |
+| SHORT | off | off | on | offset and noise |
+
+## Building and testing
+
+The project needs the `signoff` command, which judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending. The flow also needs ngspice 45, xschem, Yosys with read_slang, the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with numpy, scipy and pytest (requirements.txt).
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the schematics, synthesises the sequencer to kit cells and runs the system bench at tt, printing its results |
+| `make check` | what CI runs: builds everything from source, runs pytest on measure/ and the netlist writer, runs `signoff run signoff/coquia.toml` and prints signoff/pending |
+
+`signoff sim signoff/coquia.toml BENCH --corner tt` runs one bench at one corner while designing.
+
+## Files
+
+| Folder | Holds |
+|---|---|
+| cells/ | xschem schematics of the five leaf cells |
+| netlist/ | coquia.spice, the hand-written top level with estimated wire loads |
+| rtl/ | the sequencer in SystemVerilog and its Yosys script |
+| scripts/ | the netlist check and the writer of the sequencer's transistor netlist |
+| benches/ | the ngspice decks, the probe model and the bench surroundings |
+| measure/ | Python measurements that the benches call (THD, sine fits, loop gain, settling) |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest for measure/ and scripts/ |
+| doc/ | design review table and design notes |
