@@ -19,7 +19,37 @@ The input stage is a local current-feedback loop. A PMOS pair Mi with the degene
 
 Every figure below comes from the transistor netlist of the schematics (with estimated wire loads), not from a layout, and was made by `signoff run signoff/coquia.toml` on the benches named. Limits are the specification's.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Corner | Bench | Netlist |
+|---|---|---|---|---|---|
+| Differential gain at 10 kHz | 46 to 54 V/V | 49.28 V/V | ff_hot | ac | schematic |
+| −3 dB bandwidth | at least 1.2 MHz | 2.34 MHz | ss_cold | ac | schematic |
+| Input-referred noise at 100 kHz, switches included | at most 20 nV/√Hz | 14.7 nV/√Hz | ss_hot | noise | schematic |
+| CMRR at 1 MHz, 50 mV CM tone, worst of 30 mismatch samples | at least 70 dB | 77.6 dB | tt, sample 9 | cmrr | schematic |
+| CMRR at 1 MHz, stretch | at least 80 dB | 77.6 dB, missed | tt, sample 9 | cmrr | schematic |
+| THD, 6.36 mV peak at 100 kHz | at most −40 dBc | −64.1 dBc | ss_cold | thd | schematic |
+| Test-path gain × 100 over direct-path gain | 0.97 to 1.03 | 0.9993 | ff_hot | testpath | schematic |
+| Power in normal mode | at most 1.2 mW | 0.725 mW | tt | power | schematic |
+| Whole circuit from power-up, sequencer acting | 46 to 54 V/V | 49.71 V/V | tt | system | schematic |
+| The same at every corner | 46 to 54 V/V | 49.19 V/V | ff_hot | system | schematic |
+| Phase margin, input loop | at least 45° | 54.6° | ff_cold | stability | schematic |
+| Phase margin, output op-amp loop | at least 45° | 63.8° | ff_hot | stability | schematic |
+| Phase margin, CMFB loop | at least 45° | 75.3° | ff_hot | stability | schematic |
+| Settling after 1 µs and 1 ms supply ramps, bias and Ms currents | at most 50 µs | 0.024 µs after the ramp ends | ss_hot | startup | schematic |
+| Model bandwidth over transistor bandwidth | 0.9 to 1.1 | not built | | model | |
+| Sequencer bench, reset test, routing and slack | none failing | not built | | seqbench, flow | |
+
+Beside the rows, the same runs print the figures that the design review asked for:
+
+| Figure | Value | Corner | Bench |
+|---|---|---|---|
+| Input loop gain T at 10 kHz, lowest | 27.0 | ff_hot | stability |
+| Ms headroom margin Vsd − 2·ID/gm, lowest | 152 mV | ss_hot | ac |
+| Virtual-ground common mode | 0.402 to 0.417 V | ss_cold to ff_hot | ac |
+| Replica drain against Ms drain, largest | 4.2 mV | ff_hot | ac |
+| Untrimmed input offset, 30 mismatch samples | 464 µV sigma, 1.11 mV largest | tt | cmrr |
+| TONE reading over probe gain | 1.0005 to 1.0007 | every corner | system |
+| Smallest gap between a pad gate and a test gate | 0.64 ns | ff_cold | system |
+| Recovery of the probe tone after TEST falls, longest | 0.037 µs | ss_cold | system |
 
 The whole table, with every corner, is written to build/signoff/coquia/spec/table.md by each run. What is not met or not built yet is listed in signoff/pending.
 
