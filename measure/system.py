@@ -24,7 +24,7 @@ SHORT_LEAK = 0.02
 GAIN_RETURN = 0.02
 RECOVERED = 0.05
 GATES = {"pad": ("v(xrig.xdut.xcore.xtest.pad_gate_p)", "v(xrig.xdut.xcore.xtest.pad_gate_n)"),
-         "test": ("v(xrig.xdut.xcore.xtest.tone_gate)", "v(xrig.xdut.xcore.xtest.short_gate)")}
+         "tone": ("v(xrig.xdut.xcore.xtest.tone_gate)",), "short": ("v(xrig.xdut.xcore.xtest.short_gate)",)}
 
 
 def mean_in(time, values, start, stop):
@@ -72,8 +72,8 @@ def figures(table):
     output = waves.column(table, "v(outp)") - waves.column(table, "v(outn)")
     inputs = waves.column(table, "v(xrig.xdut.xcore.inp)") - waves.column(table, "v(xrig.xdut.xcore.inn)")
     supply = waves.column(table, "v(xrig.vdd)")
-    pad = np.max([waves.column(table, name) for name in GATES["pad"]], axis=0)
-    test = np.max([waves.column(table, name) for name in GATES["test"]], axis=0)
+    pad, tone_gate, short_gate = (np.max([waves.column(table, name) for name in GATES[group]], axis=0) for group in ("pad", "tone", "short"))
+    test = np.maximum(tone_gate, short_gate)
     vdd = mean_in(time, supply, *NORMAL)
 
     normal = waves.sine_fit(time, output, FREQUENCY, *NORMAL)
@@ -87,8 +87,10 @@ def figures(table):
         "normal_gain": gain,
         "tone_ratio": tone[0] / normal[0],
         "short_leak": max(short_out[0] / normal[0], short_in[0] / PEAK),
-        "short_gate_v": mean_in(time, test, *SHORT),
-        "pad_gate_short_v": mean_in(time, pad, *SHORT),
+        "tone_gate_v": mean_in(time, tone_gate, *TONE),
+        "other_gates_tone_v": max(mean_in(time, pad, *TONE), mean_in(time, short_gate, *TONE)),
+        "short_gate_v": mean_in(time, short_gate, *SHORT),
+        "other_gates_short_v": max(mean_in(time, pad, *SHORT), mean_in(time, tone_gate, *SHORT)),
         "gain_after": gain_after,
         "short_offset_mv": short_out[2] * 1e3,
         "input_offset_uv": short_out[2] / gain * 1e6,
@@ -98,7 +100,9 @@ def figures(table):
     faults = []
     if not TONE_LIMITS[0] <= found["tone_ratio"] <= TONE_LIMITS[1]:
         faults.append(f"TONE reads {found['tone_ratio']:.4f} of the probe gain")
-    if found["short_leak"] > SHORT_LEAK or found["short_gate_v"] < 0.9 * vdd or found["pad_gate_short_v"] > 0.1 * vdd:
+    if found["tone_gate_v"] < 0.9 * vdd or found["other_gates_tone_v"] > 0.1 * vdd:
+        faults.append("TONE does not close the tone switches alone")
+    if found["short_leak"] > SHORT_LEAK or found["short_gate_v"] < 0.9 * vdd or found["other_gates_short_v"] > 0.1 * vdd:
         faults.append("SHORT does not short the inputs")
     if abs(gain_after / gain - 1) > GAIN_RETURN:
         faults.append(f"the probe gain comes back as {gain_after:.3f}, not {gain:.3f}")

@@ -72,7 +72,7 @@ def test_startup_with_a_dead_current_fails(tmp_path):
         startup.measure(tmp_path)
 
 
-def system_run(tone_ratio=1.0, short_closes=True, gap=50e-9):
+def system_run(tone_ratio=1.0, short_closes=True, gap=50e-9, swapped=False):
     """A system run as a table: the states in time, with the given faults."""
     time = np.linspace(0, 250e-6, 25001)
     tone = np.sin(2 * math.pi * 100e3 * time)
@@ -92,8 +92,8 @@ def system_run(tone_ratio=1.0, short_closes=True, gap=50e-9):
         "v(xrig.xdut.xcore.inp)": 0.4 + inputs / 2, "v(xrig.xdut.xcore.inn)": 0.4 - inputs / 2,
         "v(xrig.xdut.xcore.xtest.pad_gate_p)": pad_gate,
         "v(xrig.xdut.xcore.xtest.pad_gate_n)": pad_gate,
-        "v(xrig.xdut.xcore.xtest.tone_gate)": np.where(in_tone, vdd, 0.0),
-        "v(xrig.xdut.xcore.xtest.short_gate)": short_gate,
+        "v(xrig.xdut.xcore.xtest.tone_gate)": short_gate if swapped else np.where(in_tone, vdd, 0.0),
+        "v(xrig.xdut.xcore.xtest.short_gate)": np.where(in_tone, vdd, 0.0) if swapped else short_gate,
     }
 
 
@@ -112,7 +112,7 @@ def test_system_reads_gain_offset_and_gap():
     assert found["min_gate_gap_ns"] == pytest.approx(50, abs=10)
 
 
-@pytest.mark.parametrize("faults", [{"tone_ratio": 0.95}, {"tone_ratio": 1.05}, {"short_closes": False}])
+@pytest.mark.parametrize("faults", [{"tone_ratio": 0.95}, {"tone_ratio": 1.05}, {"short_closes": False}, {"swapped": True}])
 def test_system_gain_fails_with_a_broken_test_mode(faults):
     found, problems = system.figures(system_table(**faults))
     assert problems

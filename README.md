@@ -91,7 +91,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 | Folder | Holds |
 |---|---|
-| cells/ | xschem schematics of the five leaf cells |
+| cells/ | xschem schematics and symbols of the five leaf cells |
 | netlist/ | coquia.spice, the hand-written top level with estimated wire loads |
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
 | scripts/ | the netlist check and the writer of the sequencer's transistor netlist |

@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 **A's tail in triode.** With Md at 18u/4u, D1 sat at 0.415 V and M3 took 0.27 V of Vgs, so the tail NMOS kept only 0.146 V and carried 81 µA instead of 100 µA (scratch, tt). Md is now 16u/4u and M3/M4 are 150u/1u at gm/ID 25, which gives the tail 0.21 V at tt and 0.175 V at ss_cold.
 
-**Loop gain falls when hot.** With Md at 10u/4u and M3 at 50u, T at 10 kHz dropped to 11.4 at ff_hot, because Mi's output conductance roughly doubles with temperature while a high D1 left Mi only 0.17 V. Lowering D1 and raising the gm of M3/M4 brought T to 21.2 at ff_hot, 23.1 at tt and 85 °C and 24.7 at ss_hot (scratch, replica drains at S). This is under the design target of 25 but the gain stays between 49.7 and 50.4 V/V on those runs, so it is kept for the first cut. Md at 6 µm length gave T = 22.9 at ff_hot and was not taken, because the 4 µm length comes from the flicker and loop-gain budget.
+**Loop gain falls when hot.** With Md at 10u/4u and M3 at 50u, T at 10 kHz dropped to 11.4 at ff_hot, because Mi's output conductance roughly doubles with temperature while a high D1 left Mi only 0.17 V. Lowering D1 and raising the gm of M3/M4 brought T to 21.2 at ff_hot, 23.1 at tt and 85 °C and 24.7 at ss_hot (scratch, replica drains at S). That is under the design target of 25 on the block bench, but in the whole macro the stability bench reads T between 27.0 (ff_hot) and 33.5 (ff_cold), so the sizes are kept. Md at 6 µm length gave T = 22.9 at ff_hot and was not taken, because the 4 µm length comes from the flicker and loop-gain budget.
 
 **CN on the wrong node.** D1 already carries the two Md gates, so a balancing gate capacitor on D1 made the imbalance worse. CN sits on D2, which cuts the common-mode feedthrough at 1 MHz from 2.9e-4 to 6.8e-6 V/V at the input (scratch, tt). A width sweep put the best CN at 4/3 of Md, as expected.
 
