@@ -23,9 +23,7 @@ def settling(folder):
                 raise waves.MeasureError(f"{current} carries no current at the end of the {ramp} ramp")
             try:
                 found[current, ramp] = waves.settle_time(time, values, start, TOLERANCE, HOLD)
-            except waves.MeasureError as error:
-                if "not settled" not in str(error):
-                    raise
+            except waves.NotSettled:
                 found[current, ramp] = math.inf
     return found
 

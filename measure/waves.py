@@ -11,6 +11,10 @@ class MeasureError(RuntimeError):
     pass
 
 
+class NotSettled(MeasureError):
+    pass
+
+
 def read_table(path):
     """A wrdata table written with wr_singlescale and wr_vecnames, by vector name.
 
@@ -102,7 +106,7 @@ def settle_time(time, values, start, tolerance, hold):
         return 0.0
     settled = time[outside[-1] + 1]
     if time[-1] - settled < hold:
-        raise MeasureError("the value has not settled by the end of the run")
+        raise NotSettled("the value has not settled by the end of the run")
     return settled - start
 
 

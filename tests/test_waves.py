@@ -70,7 +70,7 @@ def test_settle_time_of_an_exponential():
 def test_settle_time_fails_when_unsettled():
     time = np.linspace(0, 10e-6, 1001)
     values = np.where(time < 9.5e-6, 1.0, 2.0)
-    with pytest.raises(waves.MeasureError):
+    with pytest.raises(waves.NotSettled):
         waves.settle_time(time, values, 1e-6, 0.05, 1e-6)
     assert waves.settle_time(time, values, 1e-6, 0.05, 0.4e-6) == pytest.approx(8.5e-6, abs=2e-8)
 
