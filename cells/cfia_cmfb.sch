@@ -54,12 +54,24 @@ C {lab_pin.sym} 900 -430 0 1 {name=l19 lab=OUTN}
 C {lab_pin.sym} 900 -370 0 1 {name=l20 lab=AVG}
 T {keeps the sense pole out of the loop} 930 -460 0 0 0.2 0.2 {}
 T {error amplifier} 0 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M41 l=2e-6 w=8e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M41 l=1e-6 w=100e-6 ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l21 lab=CTAIL}
 C {lab_pin.sym} 20 -30 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l23 lab=VBP}
+C {lab_pin.sym} -20 0 0 0 {name=l23 lab=PB}
 C {lab_pin.sym} 20 0 0 1 {name=l24 lab=VDD}
-T {2 VBP units, 20 uA} 60 -50 0 0 0.2 0.2 {}
+T {twice M47, 20 uA at gm/ID 18 for a low knee} 60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 150 0 0 {name=M46 l=2e-6 w=32e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 120 0 1 {name=l41 lab=PB}
+C {lab_pin.sym} -380 180 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} -420 150 0 0 {name=l43 lab=VBN}
+C {lab_pin.sym} -380 150 0 1 {name=l44 lab=VSS}
+T {one VBN unit, 10 uA} -360 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=M47 l=1e-6 w=50e-6 ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 30 0 1 {name=l45 lab=PB}
+C {lab_pin.sym} -380 -30 0 1 {name=l46 lab=VDD}
+C {lab_pin.sym} -420 0 0 0 {name=l47 lab=PB}
+C {lab_pin.sym} -380 0 0 1 {name=l48 lab=VDD}
+T {local tail diode, VBP's density would leave no knee} -360 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M42 l=1e-6 w=40e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 180 0 1 {name=l25 lab=CMC}
 C {lab_pin.sym} 20 120 0 1 {name=l26 lab=CTAIL}

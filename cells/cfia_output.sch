@@ -62,19 +62,19 @@ C {lab_pin.sym} 820 -280 0 1 {name=l26 lab=ST}
 C {lab_pin.sym} 780 -250 0 0 {name=l27 lab=VCM}
 C {lab_pin.sym} 820 -250 0 1 {name=l28 lab=ST}
 T {Mi unit, same drain as replicas} 860 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -80 0 0 {name=M22 l=4e-6 w=16e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -80 0 0 {name=M22 l=4e-6 w=18e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -110 0 1 {name=l29 lab=STD}
 C {lab_pin.sym} 820 -50 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 780 -80 0 0 {name=l31 lab=STD}
 C {lab_pin.sym} 820 -80 0 1 {name=l32 lab=VSS}
 T {gm/ID 7, L 4u for flicker} 860 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=M23 l=4e-6 w=16e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=M23 l=4e-6 w=18e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -110 0 1 {name=l33 lab=VGP}
 C {lab_pin.sym} 1220 -50 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1180 -80 0 0 {name=l35 lab=STD}
 C {lab_pin.sym} 1220 -80 0 1 {name=l36 lab=VSS}
 T {sink, takes I0 out of VGP} 1260 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=M24 l=4e-6 w=16e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=M24 l=4e-6 w=18e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -110 0 1 {name=l37 lab=VGN}
 C {lab_pin.sym} 1620 -50 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1580 -80 0 0 {name=l39 lab=STD}
@@ -87,7 +87,7 @@ C {lab_pin.sym} -380 170 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} -420 200 0 0 {name=l43 lab=VBT}
 C {lab_pin.sym} -380 200 0 1 {name=l44 lab=VDD}
 T {gm/ID 20, low knee for the tail} -340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 350 0 0 {name=M30 l=2e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 350 0 0 {name=M30 l=2e-6 w=32e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 320 0 1 {name=l45 lab=VBT}
 C {lab_pin.sym} -380 380 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} -420 350 0 0 {name=l47 lab=VBN}

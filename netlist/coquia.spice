@@ -15,7 +15,7 @@ xcore VDD VSS INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN
 xbias VDD VSS VBN VBP cfia_bias
 xtest VDD VSS INP_PAD INN_PAD TONE_P TONE_N VCM TEST PAD_REQ TONE_REQ SHORT_REQ INP INN cfia_testnet
 xseq TEST TCK PAD_REQ TONE_REQ SHORT_REQ VDD VSS cfia_seq
-xin VDD VSS INP INN VBN O1 O2 G1 G2 cfia_input
+xin VDD VSS INP INN VBN O1 O2 RM G1 G2 cfia_input
 xout VDD VSS O1 O2 VCM VBN VBP CMC_IN OUTP OUTN VGP VGN AMP_P AMP_N cfia_output
 xcmfb VDD VSS OUTP OUTN VCM VBN VBP CMC_OUT cfia_cmfb
 
