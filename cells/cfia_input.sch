@@ -138,19 +138,3 @@ C {sg13g2_pr/cap_cmim.sym} 200 750 0 0 {name=C2 model=cap_cmim w=65u l=65u m=1 s
 C {lab_pin.sym} 200 720 0 1 {name=l73 lab=D2}
 C {lab_pin.sym} 200 780 0 1 {name=l74 lab=VSS}
 T {dominant pole at D2} 230 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 750 0 0 {name=CWS1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 720 0 1 {name=l75 lab=S1}
-C {lab_pin.sym} 400 780 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 750 0 0 {name=CWS2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 720 0 1 {name=l77 lab=S2}
-C {lab_pin.sym} 600 780 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 750 0 0 {name=CWD1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 720 0 1 {name=l79 lab=D1}
-C {lab_pin.sym} 800 780 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 750 0 0 {name=CWD2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 720 0 1 {name=l81 lab=D2}
-C {lab_pin.sym} 1000 780 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CWTAIL model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 1 {name=l83 lab=TAIL}
-C {lab_pin.sym} 0 1030 0 1 {name=l84 lab=VSS}
-T {estimated wire loads} 400 690 0 0 0.2 0.2 {}

@@ -18,6 +18,9 @@ C {iopin.sym} -400 -180 0 0 {name=p11 lab=VGP}
 C {iopin.sym} -400 -160 0 0 {name=p12 lab=VGN}
 C {ipin.sym} -400 -140 0 0 {name=p13 lab=AMP_P}
 C {ipin.sym} -400 -120 0 0 {name=p14 lab=AMP_N}
+C {opin.sym} -400 -100 0 0 {name=p15 lab=CMD}
+C {ipin.sym} -400 -80 0 0 {name=p16 lab=CMD_IN}
+T {CMD leaves the cell so that its loop can be opened; the top level joins CMD_IN to it} -400 -60 0 0 0.2 0.2 {}
 T {replicas} 0 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M13 l=1e-6 w=110e-6 ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=SRN}
@@ -138,13 +141,13 @@ T {matches M34} 460 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=M34B l=1e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 620 0 1 {name=l77 lab=DN}
 C {lab_pin.sym} 20 680 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} -20 650 0 0 {name=l79 lab=CMD}
+C {lab_pin.sym} -20 650 0 0 {name=l79 lab=CMD_IN}
 C {lab_pin.sym} 20 650 0 1 {name=l80 lab=VSS}
 T {CM diode, holds the CM gain below 1} 60 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 650 0 0 {name=M35B l=1e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 620 0 1 {name=l81 lab=DP}
 C {lab_pin.sym} 420 680 0 1 {name=l82 lab=VSS}
-C {lab_pin.sym} 380 650 0 0 {name=l83 lab=CMD}
+C {lab_pin.sym} 380 650 0 0 {name=l83 lab=CMD_IN}
 C {lab_pin.sym} 420 650 0 1 {name=l84 lab=VSS}
 T {matches M34B} 460 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 550 0 0 {name=RDN1 w=0.5e-6 l=240e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -25,6 +25,8 @@ L 4 100 -140 120 -140 {}
 L 4 100 -100 120 -100 {}
 L 4 100 -60 120 -60 {}
 L 4 100 -20 120 -20 {}
+L 4 100 20 120 20 {}
+L 4 100 60 120 60 {}
 B 5 -2.5 -202.5 2.5 -197.5 {name=VDD dir=inout}
 B 5 -2.5 197.5 2.5 202.5 {name=VSS dir=inout}
 B 5 -122.5 -142.5 -117.5 -137.5 {name=O1 dir=in}
@@ -39,6 +41,8 @@ B 5 117.5 -62.5 122.5 -57.5 {name=VGP dir=inout}
 B 5 117.5 -22.5 122.5 -17.5 {name=VGN dir=inout}
 B 5 -122.5 97.5 -117.5 102.5 {name=AMP_P dir=in}
 B 5 -122.5 137.5 -117.5 142.5 {name=AMP_N dir=in}
+B 5 117.5 17.5 122.5 22.5 {name=CMD dir=out}
+B 5 117.5 57.5 122.5 62.5 {name=CMD_IN dir=in}
 T {VDD} 5 -177 0 0 0.2 0.2 {}
 T {VSS} 5 160 0 0 0.2 0.2 {}
 T {O1} -95 -147 0 0 0.2 0.2 {}
@@ -53,3 +57,5 @@ T {OUTP} 95 -147 0 1 0.2 0.2 {}
 T {OUTN} 95 -107 0 1 0.2 0.2 {}
 T {VGP} 95 -67 0 1 0.2 0.2 {}
 T {VGN} 95 -27 0 1 0.2 0.2 {}
+T {CMD} 95 13 0 1 0.2 0.2 {}
+T {CMD_IN} 95 53 0 1 0.2 0.2 {}
