@@ -15,7 +15,7 @@ vtone_n tone_n 0 0.4
 vtest test 0 0
 vtck tck 0 0
 xcore vdd 0 inp_pad inn_pad vcm tone_p tone_n test tck outp outn
-+ o1 o2 g1 g2 vgp vgn amp_p amp_n cmc_out cmc_in cmd cmd coquia_core
++ o1 o2 g1 g2 vgp vgn amp_p amp_n cmc_out cmc_in cmd cmd cas cas coquia_core
 cload_p outp 0 2p
 cload_n outn 0 2p
 

@@ -39,31 +39,31 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 lab=G2}
 C {lab_pin.sym} 620 -30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VDD}
 T {matches Ms1 and the output replicas} 630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Md1 w=18u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Md1 w=23u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=D1}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=D1}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VSS}
-T {gm/ID 7, L 4u for flicker, 72 um2 for offset} 830 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=Md2 w=18u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm/ID 8, L 4u for flicker, 92 um2 for offset; wider would starve MT at ss_cold}  830 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=Md2 w=23u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l21 lab=D2}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=D1}
 C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=VSS}
 T {matches Md1} 1030 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=CN w=24u l=4u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=CN w=30.7u l=4u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} -20 250 0 0 {name=l26 lab=D2}
 C {lab_pin.sym} 20 280 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 250 0 1 {name=l28 lab=VSS}
 T {4/3 of Md on D2, matches the two Md gates on D1} 30 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=M3 w=300u l=1u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=M3 w=600u l=1u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 220 0 1 {name=l29 lab=O1}
 C {lab_pin.sym} 180 250 0 0 {name=l30 lab=D1}
 C {lab_pin.sym} 220 280 0 1 {name=l31 lab=TAIL}
 C {lab_pin.sym} 220 250 0 1 {name=l32 lab=VSS}
-T {gm/ID 27, low Vgs leaves the tail 0.17 V at ss_cold} 230 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=M4 w=300u l=1u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm/ID 30, low Vgs leaves the tail 0.16 V at ss_cold} 230 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=M4 w=600u l=1u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l33 lab=O2}
 C {lab_pin.sym} 380 250 0 0 {name=l34 lab=D2}
 C {lab_pin.sym} 420 280 0 1 {name=l35 lab=TAIL}

@@ -20,7 +20,10 @@ C {ipin.sym} -400 -140 0 0 {name=p13 lab=AMP_P}
 C {ipin.sym} -400 -120 0 0 {name=p14 lab=AMP_N}
 C {opin.sym} -400 -100 0 0 {name=p15 lab=CMD}
 C {ipin.sym} -400 -80 0 0 {name=p16 lab=CMD_IN}
-T {CMD leaves the cell so that its loop can be opened; the top level joins CMD_IN to it} -400 -60 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -40 0 0 {name=p17 lab=RM}
+C {opin.sym} -400 -20 0 0 {name=p18 lab=CAS}
+C {ipin.sym} -400 0 0 0 {name=p19 lab=CAS_IN}
+T {CMD and CAS leave the cell so that their loops can be opened; the top level joins CMD_IN and CAS_IN to them} -400 20 0 0 0.2 0.2 {}
 T {replicas} 0 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M13 l=1e-6 w=110e-6 ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=SRN}
@@ -28,24 +31,24 @@ C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=O2}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
 T {Ms unit, copies Ms1} 60 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M14 l=2e-6 w=600e-6 ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M14 l=0.5e-6 w=120e-6 ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -220 0 1 {name=l5 lab=VGN}
 C {lab_pin.sym} 20 -280 0 1 {name=l6 lab=SRN}
-C {lab_pin.sym} -20 -250 0 0 {name=l7 lab=VCM}
+C {lab_pin.sym} -20 -250 0 0 {name=l7 lab=CAS_IN}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=SRN}
-T {Mi unit, drain of M13 at S} 60 -300 0 0 0.2 0.2 {}
+T {source held at S by the CAS loop, gm/ID 20} 60 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M16 l=1e-6 w=110e-6 ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 1 {name=l9 lab=SRP}
 C {lab_pin.sym} 420 -430 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 380 -400 0 0 {name=l11 lab=O1}
 C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=VDD}
 T {Ms unit, copies Ms2} 460 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=M17 l=2e-6 w=600e-6 ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=M17 l=0.5e-6 w=120e-6 ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -220 0 1 {name=l13 lab=VGP}
 C {lab_pin.sym} 420 -280 0 1 {name=l14 lab=SRP}
-C {lab_pin.sym} 380 -250 0 0 {name=l15 lab=VCM}
+C {lab_pin.sym} 380 -250 0 0 {name=l15 lab=CAS_IN}
 C {lab_pin.sym} 420 -250 0 1 {name=l16 lab=SRP}
-T {Mi unit, drain of M16 at S} 460 -300 0 0 0.2 0.2 {}
+T {matches M14} 460 -300 0 0 0.2 0.2 {}
 T {sink bias} 800 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M19 l=1e-6 w=55e-6 ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -370 0 1 {name=l17 lab=ST}
@@ -59,25 +62,25 @@ C {lab_pin.sym} 1220 -430 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 1180 -400 0 0 {name=l23 lab=O2}
 C {lab_pin.sym} 1220 -400 0 1 {name=l24 lab=VDD}
 T {half Ms unit, signal cancels} 1260 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=M21 l=2e-6 w=600e-6 ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=M21 l=0.5e-6 w=120e-6 ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -220 0 1 {name=l25 lab=STD}
 C {lab_pin.sym} 820 -280 0 1 {name=l26 lab=ST}
-C {lab_pin.sym} 780 -250 0 0 {name=l27 lab=VCM}
+C {lab_pin.sym} 780 -250 0 0 {name=l27 lab=CAS_IN}
 C {lab_pin.sym} 820 -250 0 1 {name=l28 lab=ST}
-T {Mi unit, same drain as replicas} 860 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -80 0 0 {name=M22 l=4e-6 w=18e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same unit and current as the replica cascodes, so ST is their CM} 860 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -80 0 0 {name=M22 l=4e-6 w=36e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -110 0 1 {name=l29 lab=STD}
 C {lab_pin.sym} 820 -50 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 780 -80 0 0 {name=l31 lab=STD}
 C {lab_pin.sym} 820 -80 0 1 {name=l32 lab=VSS}
 T {gm/ID 7, L 4u for flicker} 860 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=M23 l=4e-6 w=18e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=M23 l=4e-6 w=36e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -110 0 1 {name=l33 lab=VGP}
 C {lab_pin.sym} 1220 -50 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1180 -80 0 0 {name=l35 lab=STD}
 C {lab_pin.sym} 1220 -80 0 1 {name=l36 lab=VSS}
 T {sink, takes I0 out of VGP} 1260 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=M24 l=4e-6 w=18e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=M24 l=4e-6 w=36e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -110 0 1 {name=l37 lab=VGN}
 C {lab_pin.sym} 1620 -50 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1580 -80 0 0 {name=l39 lab=STD}
@@ -433,3 +436,50 @@ C {sg13g2_pr/cap_cmim.sym} 1700 1100 0 0 {name=C2N model=cap_cmim w=37.4e-6 l=37
 C {lab_pin.sym} 1700 1070 0 1 {name=l227 lab=OUTN}
 C {lab_pin.sym} 1700 1130 0 1 {name=l228 lab=VGN}
 T {R2 C2 pole near 2.9 MHz} 1730 1040 0 0 0.2 0.2 {}
+T {cascode gate driver: holds the replica cascodes' common source ST at RM, the S common mode} 4000 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -250 0 0 {name=MA1 l=1e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -280 0 1 {name=l200 lab=ZD}
+C {lab_pin.sym} 3980 -250 0 0 {name=l201 lab=RM}
+C {lab_pin.sym} 4020 -220 0 1 {name=l202 lab=ATAIL}
+C {lab_pin.sym} 4020 -250 0 1 {name=l203 lab=VSS}
+T {narrow, so ATAIL sits low enough for MA1 at ss} 4060 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -250 0 0 {name=MA2 l=1e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -280 0 1 {name=l204 lab=Z}
+C {lab_pin.sym} 4180 -250 0 0 {name=l205 lab=ST}
+C {lab_pin.sym} 4220 -220 0 1 {name=l206 lab=ATAIL}
+C {lab_pin.sym} 4220 -250 0 1 {name=l207 lab=VSS}
+T {matches MA1} 4260 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -400 0 0 {name=MA3 l=1e-6 w=80e-6 ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -370 0 1 {name=l208 lab=ZD}
+C {lab_pin.sym} 4020 -430 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} 3980 -400 0 0 {name=l210 lab=ZD}
+C {lab_pin.sym} 4020 -400 0 1 {name=l211 lab=VDD}
+T {wide, low Vsg keeps ZD above ATAIL} 4060 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -400 0 0 {name=MA4 l=1e-6 w=80e-6 ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -370 0 1 {name=l212 lab=Z}
+C {lab_pin.sym} 4220 -430 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 4180 -400 0 0 {name=l214 lab=ZD}
+C {lab_pin.sym} 4220 -400 0 1 {name=l215 lab=VDD}
+T {matches MA3} 4260 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -80 0 0 {name=MAT l=2e-6 w=64e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -110 0 1 {name=l216 lab=ATAIL}
+C {lab_pin.sym} 4020 -50 0 1 {name=l217 lab=VSS}
+C {lab_pin.sym} 3980 -80 0 0 {name=l218 lab=VBN}
+C {lab_pin.sym} 4020 -80 0 1 {name=l219 lab=VSS}
+T {two VBN units, 20 uA} 4060 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -250 0 0 {name=MF l=1e-6 w=10e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -280 0 1 {name=l220 lab=VDD}
+C {lab_pin.sym} 4420 -220 0 1 {name=l221 lab=CAS}
+C {lab_pin.sym} 4380 -250 0 0 {name=l222 lab=Z}
+C {lab_pin.sym} 4420 -250 0 1 {name=l223 lab=VSS}
+T {follower shifts Z down to the cascode gates} 4460 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -80 0 0 {name=MFS l=2e-6 w=32e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -110 0 1 {name=l224 lab=CAS}
+C {lab_pin.sym} 4420 -50 0 1 {name=l225 lab=VSS}
+C {lab_pin.sym} 4380 -80 0 0 {name=l226 lab=VBN}
+C {lab_pin.sym} 4420 -80 0 1 {name=l227 lab=VSS}
+T {one VBN unit} 4460 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 50 0 0 {name=CZ model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 20 0 1 {name=l228 lab=Z}
+C {lab_pin.sym} 4200 80 0 1 {name=l229 lab=VSS}
+T {dominant pole of the CAS loop} 4230 90 0 0 0.2 0.2 {}

@@ -27,6 +27,9 @@ L 4 100 -60 120 -60 {}
 L 4 100 -20 120 -20 {}
 L 4 100 20 120 20 {}
 L 4 100 60 120 60 {}
+L 4 100 100 120 100 {}
+L 4 100 140 120 140 {}
+L 4 -120 -180 -100 -180 {}
 B 5 -2.5 -202.5 2.5 -197.5 {name=VDD dir=inout}
 B 5 -2.5 197.5 2.5 202.5 {name=VSS dir=inout}
 B 5 -122.5 -142.5 -117.5 -137.5 {name=O1 dir=in}
@@ -43,6 +46,9 @@ B 5 -122.5 97.5 -117.5 102.5 {name=AMP_P dir=in}
 B 5 -122.5 137.5 -117.5 142.5 {name=AMP_N dir=in}
 B 5 117.5 17.5 122.5 22.5 {name=CMD dir=out}
 B 5 117.5 57.5 122.5 62.5 {name=CMD_IN dir=in}
+B 5 -122.5 -182.5 -117.5 -177.5 {name=RM dir=in}
+B 5 117.5 97.5 122.5 102.5 {name=CAS dir=out}
+B 5 117.5 137.5 122.5 142.5 {name=CAS_IN dir=in}
 T {VDD} 5 -177 0 0 0.2 0.2 {}
 T {VSS} 5 160 0 0 0.2 0.2 {}
 T {O1} -95 -147 0 0 0.2 0.2 {}
@@ -59,3 +65,6 @@ T {VGP} 95 -67 0 1 0.2 0.2 {}
 T {VGN} 95 -27 0 1 0.2 0.2 {}
 T {CMD} 95 13 0 1 0.2 0.2 {}
 T {CMD_IN} 95 53 0 1 0.2 0.2 {}
+T {RM} -95 -187 0 0 0.2 0.2 {}
+T {CAS} 95 93 0 1 0.2 0.2 {}
+T {CAS_IN} 95 133 0 1 0.2 0.2 {}

@@ -2,22 +2,23 @@
 
 * The feedback loops cross the core's ports (O to the feedback-pair gates, the
 * virtual grounds to the op-amp gates, the CMFB output to the op-amp, the op-amp's
-* first-stage CM sense to its CM loads), so the stability bench can open each loop.
+* first-stage CM sense to its CM loads, the cascode gate driver to the
+* replica cascodes), so the stability bench can open each loop.
 * The macro joins them.
 .subckt coquia VDD VSS INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN
 xcore VDD VSS INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN
-+ O1 O2 O2 O1 VGP VGN VGP VGN CMC CMC CMD CMD coquia_core
++ O1 O2 O2 O1 VGP VGN VGP VGN CMC CMC CMD CMD CAS CAS coquia_core
 .ends coquia
 
 * Wire loads are estimates (cparasitic, about 0.1 fF per um of routed metal) until
 * the macro is drawn and extracted.
 .subckt coquia_core VDD VSS INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN
-+ O1 O2 G1 G2 VGP VGN AMP_P AMP_N CMC_OUT CMC_IN CMD_OUT CMD_IN
++ O1 O2 G1 G2 VGP VGN AMP_P AMP_N CMC_OUT CMC_IN CMD_OUT CMD_IN CAS_OUT CAS_IN
 xbias VDD VSS VBN VBP cfia_bias
 xtest VDD VSS INP_PAD INN_PAD TONE_P TONE_N VCM TEST PAD_REQ TONE_REQ SHORT_REQ INP INN cfia_testnet
 xseq TEST TCK PAD_REQ TONE_REQ SHORT_REQ VDD VSS cfia_seq
 xin VDD VSS INP INN VBN O1 O2 RM G1 G2 cfia_input
-xout VDD VSS O1 O2 VCM VBN VBP CMC_IN OUTP OUTN VGP VGN AMP_P AMP_N CMD_OUT CMD_IN cfia_output
+xout VDD VSS O1 O2 VCM VBN VBP CMC_IN OUTP OUTN VGP VGN AMP_P AMP_N CMD_OUT CMD_IN RM CAS_OUT CAS_IN cfia_output
 xcmfb VDD VSS OUTP OUTN VCM VBN VBP CMC_OUT cfia_cmfb
 
 * estimated wire loads
