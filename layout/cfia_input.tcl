@@ -1,0 +1,252 @@
+# cfia_input layout: run from the project root under the kit's magicrc
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cfia_input.tcl
+# Devices come from the kit's generators. Each row is one diffusion per well, so
+# the pairs interleave finger by finger with a dummy at each end. Sources and
+# drains meet Metal3 straps across the row, gates meet Metal3 tracks above it,
+# and Metal4 trunks join the rows, "1" nets on the left and "2" nets on the right.
+
+set out build/layout
+file mkdir $out
+cd $out
+load cfia_input -force
+box values 0 0 0 0
+
+proc snap {v} { expr {round($v * 200) / 200.0} }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    paint $layer
+}
+
+proc pad {layer x y wx wy} {
+    rect $layer [expr {$x - $wx / 2.0}] [expr {$y - $wy / 2.0}] [expr {$x + $wx / 2.0}] [expr {$y + $wy / 2.0}]
+}
+
+# place a generated cell with its origin at x y
+proc put {name gen x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$args
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [snap [expr {$x - ($x1 - $x0) / 2.0}]]um [snap [expr {$y - ($y1 - $y0) / 2.0}]]um
+    select clear
+}
+
+# trunk x per net
+array set trunk {
+    G1 {-80} INP {-72} S1 {-64} D1 {-56} O1 {-48} VSS {-40 40} VDD {-32 32}
+    G2 {80}  INN {72}  S2 {64}  D2 {56}  O2 {48}  TAIL {0} KICK {0}
+}
+set points {}
+
+proc tag {name layer x y {port 1}} {
+    pad $layer $x $y 0.2 0.2
+    label $name c $layer
+    if {$port} { select area label; port make; select clear }
+}
+
+# MOS row: one gate net per finger, one net per source/drain stripe, guard ring net
+proc mos {name gen x y w l gates stripes ring} {
+    set nf [llength $gates]
+    set pitch [expr {$l + 0.38}]
+    put $name $gen $x $y w $w l $l nf $nf conn_gates 0 topc 1 botc 1 guard 1
+    set yc $y
+    set half [expr {$w / 2.0 - 0.03}]
+    set j 0
+    foreach net $stripes {
+        set offset [expr {$j - $nf / 2.0}]
+        set xs [expr {$x + $offset * $pitch}]
+        # contacts of a narrow finger carry too little Metal1 (M1.d), so widen them outward
+        if {$w < 0.5} {
+            set out [expr {$offset > 0 ? 0.25 : -0.25}]
+            rect m1 [expr {min($xs - 0.08, $xs + $out)}] [expr {$yc - 0.14}] [expr {max($xs + 0.08, $xs + $out)}] [expr {$yc + 0.14}]
+        }
+        lappend ::points [list $net s $xs [expr {$yc - $half}] [expr {$yc + $half}] [expr {0.03 * ($offset > 0) - 0.03 * ($offset < 0)}]]
+        incr j
+    }
+    set k 0
+    foreach net $gates {
+        set top [expr {$yc + $w / 2.0 + 0.22}]
+        lappend ::points [list $net g [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}] $top $top]
+        incr k
+    }
+    foreach side {-1 1} {
+        set xr [expr {$x + $side * ($nf * $pitch / 2.0 + 0.51)}]
+        lappend ::points [list $ring r $xr [expr {$yc - $w / 2.0 - 0.6}] [expr {$yc + $w / 2.0 + 0.6}] 0]
+    }
+}
+
+# join the row's points to their straps (nets with y) and tracks, then to the trunks
+proc route {straps tracks} {
+    global points trunk reach
+    foreach point $points {
+        lassign $point net kind x y0 y1 shift
+        if {$kind eq "g"} {
+            set y [dict get $tracks $net]
+            rect m2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y + 0.2}]
+        } else {
+            set y [dict get $straps $net]
+            set from [expr {min(max($y, $y0), $y1)}]
+            if {$kind eq "r"} {
+                pad m1 $x $from 0.24 0.6
+                pad via1 $x $from 0.2 0.4
+                pad m2 $x $from 0.3 0.6
+            }
+            # a stripe stub keeps clear of the gate pad between the stripes
+            if {abs($from - $y) > 0.01} {
+                set xstub [expr {$x + $shift}]
+                rect m2 [expr {$xstub - 0.1}] [expr {min($from, $y) - 0.2}] [expr {$xstub + 0.1}] [expr {max($from, $y) + 0.2}]
+            }
+        }
+        pad via2 $x $y 0.2 0.3
+        lappend span($net,$y) $x
+    }
+    foreach key [array names span] {
+        lassign [split $key ,] net y
+        set xs $span($key)
+        if {[info exists trunk($net)]} { lappend xs {*}$trunk($net) }
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+        if {[info exists trunk($net)]} {
+            foreach xt $trunk($net) {
+                pad via3 $xt $y 0.8 0.3
+                lappend reach($net,$xt) $y
+            }
+        } elseif {$net in {VBN RM}} {
+            tag $net m3 [expr {[tcl::mathfunc::min {*}$xs] + 0.1}] $y
+        }
+    }
+    set points {}
+}
+
+# evenly spaced tracks from y upward
+proc tracks {y step nets} {
+    set d {}
+    foreach net $nets { dict set d $net $y; set y [expr {$y + $step}] }
+    return $d
+}
+
+proc repeat {n net} { lrepeat $n $net }
+
+# Ms1 Ms2 M5 M6: 11 fingers of 10u each, the replicas' unit, so one finger of each
+# device stands alone at a row end and the rest pair up around shared drains.
+# The second row is the first turned half round with 1 and 2 swapped.
+array set unit {A {G1 S1} B {G2 S2} C {O1 O1} D {O2 O2}}
+foreach {y left pairs right} {210 A ABBCDBADDC C 192 D DCCBACDAAB B} {
+    lassign $unit($left) gate drain
+    set gates [list $drain $gate]
+    set stripes [list $drain $drain VDD]
+    foreach piece [split $pairs ""] {
+        lassign $unit($piece) gate drain
+        lappend gates $gate $gate
+        lappend stripes $drain VDD
+    }
+    lassign $unit($right) gate drain
+    lappend gates $gate $drain
+    lappend stripes $drain $drain
+    mos ms$y sg13_lv_pmos 0 $y 10 1 $gates $stripes VDD
+    route [tracks [expr {$y - 4}] 2 {O1 S1 VDD S2 O2}] [tracks [expr {$y + 6.2}] 0.8 {S1 G1 O1 O2 G2 S2}]
+}
+
+# Mi1 Mi2, cross-quad, each piece in its own well tied to its source
+foreach {y left right} {172.0 1 2 152.0 2 1} {
+    foreach side {-1 1} n [list $left $right] {
+        set in [expr {$n == 1 ? "INP" : "INN"}]
+        mos mi${n}_$side sg13_lv_pmos [expr {$side * 40.6}] $y 10 2 \
+            [list S$n {*}[repeat 30 $in] S$n] [list S$n {*}[concat {*}[repeat 15 [list S$n D$n]]] S$n S$n] S$n
+    }
+    route [tracks [expr {$y - 3}] 2 {D1 S1 S2 D2}] [tracks [expr {$y + 6.2}] 0.8 {INP S1 S2 INN}]
+}
+
+# R1: four rppd units, S1 side left, S2 side right, midpoint RM on top
+set y 137.0
+put r1 rppd 0 $y w 2 l 7.45 nx 4 bar 0 guard 1
+foreach x {-3.72 -1.24 1.24 3.72} net {S1 S1 S2 S2} {
+    lappend points [list RM s $x [expr {$y + 3.965}] [expr {$y + 3.965}] 0]
+    lappend points [list $net s $x [expr {$y - 3.965}] [expr {$y - 3.965}] 0]
+}
+foreach x {-5.28 5.28} { lappend points [list VSS r $x [expr {$y - 3}] [expr {$y + 3}] 0] }
+route [dict create RM [expr {$y + 3.965}] S1 [expr {$y - 3.965}] S2 [expr {$y - 3.965}] VSS $y] {}
+
+# Md1 Md2 CN, one finger a piece, order CN Md1 Md2 CN Md2 Md1 CN.
+# The dummy beside a drain is tied to that drain.
+set y 120.0
+set x -46.5
+foreach piece {CN Md1 Md2 CN Md2 Md1 CN} {
+    switch $piece {
+        CN  { set w 8; set gates {VSS D2 VSS}; set stripes {VSS VSS VSS VSS} }
+        Md1 { set w 9; set gates {VSS D1 D1}; set stripes {VSS VSS D1 D1} }
+        Md2 { set w 9; set gates {VSS D1 D2}; set stripes {VSS VSS D2 D2} }
+    }
+    if {$x > 0} { set gates [lreverse $gates]; set stripes [lreverse $stripes] }
+    mos md[incr count] sg13_lv_nmos $x $y $w 4 $gates $stripes VSS
+    set x [expr {$x + 15.5}]
+}
+route [tracks [expr {$y - 2}] 2 {D1 VSS D2}] [tracks [expr {$y + 5.7}] 0.8 {D1 VSS D2}]
+
+# M3 M4, 12 fingers of 12.5u per piece, order M3 M4 M4 M3
+set y 100.0
+set gates TAIL; set stripes {TAIL TAIL}
+foreach {gate drain} {D1 O1 D2 O2 D2 O2 D1 O1} {
+    lappend gates {*}[repeat 12 $gate]
+    lappend stripes {*}[concat {*}[repeat 6 [list $drain TAIL]]]
+}
+lappend gates TAIL; lappend stripes TAIL
+mos m34 sg13_lv_nmos 0 $y 12.5 1 $gates $stripes VSS
+route [tracks [expr {$y - 3}] 2 {O1 TAIL VSS O2}] [tracks [expr {$y + 7.5}] 0.8 {D1 TAIL D2}]
+
+# MT, 40 fingers of 8u, the bias diode's finger
+set y 75.0
+mos mt sg13_lv_nmos 0 $y 8 2 [list VSS {*}[repeat 40 VBN] VSS] [list VSS {*}[concat {*}[repeat 20 {VSS TAIL}]] VSS VSS] VSS
+route [tracks [expr {$y - 2}] 4 {VSS TAIL}] [tracks [expr {$y + 5.2}] 0.8 {VBN VSS}]
+
+# start-up: MK1 MK3 MK5 MK4 MK2, straps below the row
+set y 56.0
+mos mk1 sg13_lv_nmos -24 $y 0.5 2 KICK {O1 VSS} VSS
+mos mk3 sg13_lv_nmos -12 $y 1 1 D1 {KICK VSS} VSS
+mos mk5 sg13_lv_pmos 0 $y 0.3 10 VSS {KICK VDD} VDD
+mos mk4 sg13_lv_nmos 12 $y 1 1 D2 {KICK VSS} VSS
+mos mk2 sg13_lv_nmos 24 $y 0.5 2 KICK {O2 VSS} VSS
+route [tracks [expr {$y - 6.4}] 0.8 {O1 VSS KICK VDD O2}] [tracks [expr {$y + 2.6}] 0.8 {KICK D1 VSS D2}]
+
+# C1 and C2: 3x2 units each, top plates joined above, bottom plates below
+set y 10.0
+foreach side {-1 1} n {1 2} {
+    set x [expr {$side * 56}]
+    put c$n cap_cmim $x $y w 26.54 l 26.54 nx 3 ny 2
+    set top [expr {$y + 28.34}]
+    set bottom [expr {$y - 28.34}]
+    # plate tabs reach out to bars kept clear of the plates
+    foreach dx {-28.34 0 28.34} {
+        rect m6 [expr {$x + $dx - 0.82}] $top [expr {$x + $dx + 0.82}] [expr {$top + 0.6}]
+        rect m5 [expr {$x + $dx - 0.5}] [expr {$bottom - 0.6}] [expr {$x + $dx + 0.5}] $bottom
+    }
+    rect m6 [expr {$x - 29.16}] [expr {$top + 0.6}] [expr {$x + 29.16}] [expr {$top + 2.6}]
+    rect m6 [expr {$x - 1.5}] [expr {$top + 0.6}] [expr {$x + 1.5}] [expr {$top + 7}]
+    pad via5 $x [expr {$top + 5.5}] 2 2
+    pad m5 $x [expr {$top + 5.5}] 2.6 2.6
+    pad via4 $x [expr {$top + 5.5}] 1.6 1.6
+    lappend reach(D$n,$x) [expr {$top + 5.5}]
+    rect m5 [expr {$x - 28.84}] [expr {$bottom - 2.6}] [expr {$x + 28.84}] [expr {$bottom - 0.6}]
+    set xv [expr {$side * 40}]
+    pad via4 $xv [expr {$bottom - 1.6}] 1.6 1.2
+    lappend reach(VSS,$xv) [expr {$bottom - 1.6}]
+}
+
+# trunks
+foreach key [array names reach] {
+    lassign [split $key ,] net x
+    set ys $reach($key)
+    set wide [expr {$net in {VDD VSS} ? 2.0 : 1.0}]
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.9}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.9}]
+    rect m4 [expr {$x - $wide / 2}] $y0 [expr {$x + $wide / 2}] $y1
+    if {$net ne "KICK" && ![info exists tagged($net)]} {
+        tag $net m4 $x [expr {($y0 + $y1) / 2}] [expr {$net ni {S1 S2 D1 D2 TAIL}}]
+        set tagged($net) 1
+    }
+}
+
+
+gds write cfia_input.gds
+quit -noprompt
+

@@ -1,0 +1,25 @@
+#!/usr/bin/env python3
+"""Render a GDS to a small PNG with the kit's layer colours."""
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main():
+    gds, png = sys.argv[1], sys.argv[2]
+    width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    view.save_image(png, width, int(width * box.height() / box.width()))
+
+
+if __name__ == "__main__":
+    main()
