@@ -1,9 +1,7 @@
-# cfia_input layout: run from the project root under the kit's magicrc
+# cfia_input layout, from the project root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cfia_input.tcl
-# Devices come from the kit's generators. Each row is one diffusion per well, so
-# the pairs interleave finger by finger with a dummy at each end. Sources and
-# drains meet Metal3 straps across the row, gates meet Metal3 tracks above it,
-# and Metal4 trunks join the rows, "1" nets on the left and "2" nets on the right.
+# Sources and drains meet Metal3 straps across each row, gates meet Metal3 tracks
+# above it, and Metal4 trunks join the rows, "1" nets left and "2" nets right.
 
 set out build/layout
 file mkdir $out
@@ -45,12 +43,12 @@ proc tag {name layer x y {port 1}} {
     if {$port} { select area label; port make; select clear }
 }
 
-# MOS row: one gate net per finger, one net per source/drain stripe, guard ring net
+# MOS piece: a gate net per finger, a net per source/drain stripe, the guard ring's net.
+# Dummies are end fingers whose gate and stripes share one net.
 proc mos {name gen x y w l gates stripes ring} {
     set nf [llength $gates]
     set pitch [expr {$l + 0.38}]
     put $name $gen $x $y w $w l $l nf $nf conn_gates 0 topc 1 botc 1 guard 1
-    set yc $y
     set half [expr {$w / 2.0 - 0.03}]
     set j 0
     foreach net $stripes {
@@ -58,21 +56,21 @@ proc mos {name gen x y w l gates stripes ring} {
         set xs [expr {$x + $offset * $pitch}]
         # contacts of a narrow finger carry too little Metal1 (M1.d), so widen them outward
         if {$w < 0.5} {
-            set out [expr {$offset > 0 ? 0.25 : -0.25}]
-            rect m1 [expr {min($xs - 0.08, $xs + $out)}] [expr {$yc - 0.14}] [expr {max($xs + 0.08, $xs + $out)}] [expr {$yc + 0.14}]
+            set outward [expr {$offset > 0 ? 0.25 : -0.25}]
+            rect m1 [expr {min($xs - 0.08, $xs + $outward)}] [expr {$y - 0.14}] [expr {max($xs + 0.08, $xs + $outward)}] [expr {$y + 0.14}]
         }
-        lappend ::points [list $net s $xs [expr {$yc - $half}] [expr {$yc + $half}] [expr {0.03 * ($offset > 0) - 0.03 * ($offset < 0)}]]
+        lappend ::points [list $net s $xs [expr {$y - $half}] [expr {$y + $half}] [expr {0.03 * ($offset > 0) - 0.03 * ($offset < 0)}]]
         incr j
     }
     set k 0
     foreach net $gates {
-        set top [expr {$yc + $w / 2.0 + 0.22}]
+        set top [expr {$y + $w / 2.0 + 0.22}]
         lappend ::points [list $net g [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}] $top $top]
         incr k
     }
     foreach side {-1 1} {
         set xr [expr {$x + $side * ($nf * $pitch / 2.0 + 0.51)}]
-        lappend ::points [list $ring r $xr [expr {$yc - $w / 2.0 - 0.6}] [expr {$yc + $w / 2.0 + 0.6}] 0]
+        lappend ::points [list $ring r $xr [expr {$y - $w / 2.0 - 0.6}] [expr {$y + $w / 2.0 + 0.6}] 0]
     }
 }
 
@@ -147,7 +145,7 @@ foreach {y left pairs right} {210 A ABBCDBADDC C 192 D DCCBACDAAB B} {
     route [tracks [expr {$y - 4}] 2 {O1 S1 VDD S2 O2}] [tracks [expr {$y + 6.2}] 0.8 {S1 G1 O1 O2 G2 S2}]
 }
 
-# Mi1 Mi2, cross-quad, each piece in its own well tied to its source
+# Mi1 Mi2: cross-quad of 30-finger pieces, each in its own well tied to its source
 foreach {y left right} {172.0 1 2 152.0 2 1} {
     foreach side {-1 1} n [list $left $right] {
         set in [expr {$n == 1 ? "INP" : "INN"}]
@@ -183,7 +181,7 @@ foreach piece {CN Md1 Md2 CN Md2 Md1 CN} {
 }
 route [tracks [expr {$y - 2}] 2 {D1 VSS D2}] [tracks [expr {$y + 5.7}] 0.8 {D1 VSS D2}]
 
-# M3 M4, 12 fingers of 12.5u per piece, order M3 M4 M4 M3
+# M3 M4: 12 fingers of 12.5u a piece, order M3 M4 M4 M3
 set y 100.0
 set gates TAIL; set stripes {TAIL TAIL}
 foreach {gate drain} {D1 O1 D2 O2 D2 O2 D1 O1} {
@@ -194,7 +192,7 @@ lappend gates TAIL; lappend stripes TAIL
 mos m34 sg13_lv_nmos 0 $y 12.5 1 $gates $stripes VSS
 route [tracks [expr {$y - 3}] 2 {O1 TAIL VSS O2}] [tracks [expr {$y + 7.5}] 0.8 {D1 TAIL D2}]
 
-# MT, 40 fingers of 8u, the bias diode's finger
+# MT: 40 fingers of 8u, the finger of the bias diode that it mirrors
 set y 75.0
 mos mt sg13_lv_nmos 0 $y 8 2 [list VSS {*}[repeat 40 VBN] VSS] [list VSS {*}[concat {*}[repeat 20 {VSS TAIL}]] VSS VSS] VSS
 route [tracks [expr {$y - 2}] 4 {VSS TAIL}] [tracks [expr {$y + 5.2}] 0.8 {VBN VSS}]
@@ -245,7 +243,6 @@ foreach key [array names reach] {
         set tagged($net) 1
     }
 }
-
 
 gds write cfia_input.gds
 quit -noprompt
