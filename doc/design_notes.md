@@ -12,6 +12,26 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 **Zero-current state.** From D1 = D2 = 0 V the stage stayed at 1.2 nA a branch for 30 µs at ss_cold with no start-up branch (scratch, `.ic`). MK1 and MK2 now pull O1 and O2 down equally while D1 or D2 is low, and MK3 and MK4 turn them off. The replica current reaches 99% in 86 ns at tt and 230 ns at ss_cold, and the branch is left with 4 pA to 6 nA of leakage per side.
 
+## Input stage layout (cfia_input)
+
+The input stage is drawn by layout/cfia_input.tcl with the kit's Magic generators (`make layout`, picture in doc/cfia_input_layout.png) and signed off on its own by signoff/coquia_input.toml. Every device sits in its own guard ring. Mi1 and Mi2 form a cross-quad of 30-finger pieces, each in a well tied to its source. M3 and M4 run M3 M4 M4 M3 in one diffusion, and Md1, Md2 and CN run CN Md1 Md2 CN Md2 Md1 CN in one-finger pieces. R1 sits on the axis with its S1 units on the left and its S2 units on the right, and C1 and C2 sit side by side below. Each pair has a dummy finger at both ends of its diffusion.
+
+**Finger width moves the tail current.** With MT drawn as 20 fingers of 16u, the extracted loop put D at 0.50 V and the crossover at 11.3 MHz, against 0.45 V and 7.9 MHz on the schematic, and the phase margin fell from 60.9° to 52.4° (input_loop bench, tt, schematic with ng=20). The kit's NMOS carries 15.6% more current in a 16u finger than in an 8u one at the same gate voltage, so the tail no longer mirrored the 8u fingers of the bias diode. Every device is now drawn with its schematic finger width, except M3 and M4. They have 12.5u fingers, so that 24 fingers form an exact centroid, which moves TAIL by 5 mV at tt (schematic with ng=24). A PMOS with 13.75u fingers carries 1% less than the output replicas' 10u fingers, so Ms, M5 and M6 keep 11 fingers of 10u. With an odd count, one finger of each stands alone at a row end, and the second row is the first turned half round with 1 and 2 swapped. The centroids then agree within 0.05 finger pitch across the rows and one eleventh of a row pitch along them.
+
+**C1 and C2 in units.** The Magic generator draws a cap_cmim of at most 30u a side, so each 65u by 65u capacitor is a 3 by 2 array of 26.54u units (4226 µm², 0.03% more area and 15 fF more perimeter capacitance).
+
+**Results.** DRC is clean, and LVS matches 23 devices and 10 ports. The drawn area is 47,384 µm², more than twice the 0.020 mm² of the budget, mostly for the two capacitors and the spacing between rows. The input_loop bench opens the loop at G1 and G2, drives the stage through the probe model with VBN from cfia_bias, and loads O1 and O2 with a replica and a tracking half-unit each, whose drains are held at 0.85 V through 100 Ω.
+
+| Corner | pm_deg | crossover (MHz) | T at 10 kHz | S (mV) | D (mV) | TAIL (mV) |
+|---|---|---|---|---|---|---|
+| tt | 61.2 | 7.50 | 37.4 | 780 | 451 | 239 |
+| ss_cold | 69.9 | 4.94 | 33.0 | 823 | 436 | 176 |
+| ss_hot | 66.6 | 5.98 | 34.4 | 792 | 503 | 281 |
+| ff_cold | 54.0 | 9.83 | 40.1 | 753 | 427 | 235 |
+| ff_hot | 53.2 | 10.74 | 32.4 | 728 | 519 | 360 |
+
+These come from `signoff run signoff/coquia_input.toml` on the extracted netlist (capacitance only). The schematic gives 52.7° to 69.8° on the same bench. The planted fault tests/faults/tail_dummies_counted_in.patch draws MT with 38 conducting fingers, and LVS reports W=304 against W=320.
+
 ## Output stage and CMFB (cfia_output, cfia_cmfb)
 
 **Op-amp tail in triode.** A tail mirrored from VBP had only 0.185 V at ss_cold against a 0.29 V knee (gm/gds of 1.8). The tail is now mirrored from VBN through a local PMOS diode at gm/ID 20 and L = 3 µm, which keeps 0.19 V against a 0.11 V knee at ss_cold.
