@@ -16,7 +16,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 The input stage is drawn by layout/cfia_input.tcl with the kit's Magic generators (`make layout`, picture in doc/cfia_input_layout.png) and signed off on its own by signoff/coquia_input.toml. Every device sits in its own guard ring. Mi1 and Mi2 form a cross-quad of 30-finger pieces, each in a well tied to its source. M3 and M4 run M3 M4 M4 M3 in one diffusion, and Md1, Md2 and CN run CN Md1 Md2 CN Md2 Md1 CN in one-finger pieces. R1 sits on the axis with its S1 units on the left and its S2 units on the right, and C1 and C2 sit side by side below. Each pair has a dummy finger at both ends of its diffusion.
 
-**Finger width moves the tail current.** With MT drawn as 20 fingers of 16u, the extracted loop put D at 0.50 V and the crossover at 11.3 MHz, against 0.45 V and 7.9 MHz on the schematic, and the phase margin fell from 60.9° to 52.4° (input_loop bench, tt, schematic with ng=20). The kit's NMOS carries 15.6% more current in a 16u finger than in an 8u one at the same gate voltage, so the tail no longer mirrored the 8u fingers of the bias diode. Every device is now drawn with its schematic finger width, except M3 and M4. They have 12.5u fingers, so that 24 fingers form an exact centroid, which moves TAIL by 5 mV at tt (schematic with ng=24). A PMOS with 13.75u fingers carries 1% less than the output replicas' 10u fingers, so Ms, M5 and M6 keep 11 fingers of 10u. With an odd count, one finger of each stands alone at a row end, and the second row is the first turned half round with 1 and 2 swapped. The centroids then agree within 0.05 finger pitch across the rows and one eleventh of a row pitch along them.
+**Finger width moves the tail current.** With MT drawn as 20 fingers of 16u, the extracted loop put D at 0.52 V and the crossover at 11.0 MHz, against 0.45 V and 7.9 MHz on the schematic, and the phase margin fell from 60.9° to 52.7° (input_loop bench, tt). The schematic with MT at ng=20 gave nearly the same (0.50 V, 11.3 MHz, 52.4°). The kit's NMOS carries 15.6% more current in a 16u finger than in an 8u one at the same gate voltage (scratch, tt), so the tail no longer mirrored the 8u fingers of the bias diode. Every device is now drawn with its schematic finger width, except M3 and M4. They have 12.5u fingers, so that 24 fingers form an exact centroid, which moves TAIL by 5 mV at tt (schematic with ng=24). A PMOS with 13.75u fingers carries 1% less than the output replicas' 10u fingers (scratch, tt), so Ms, M5 and M6 keep 11 fingers of 10u. With an odd count, one finger of each stands alone at a row end, and the second row is the first turned half round with 1 and 2 swapped. The centroids then agree within 0.05 finger pitch along the rows and one eleventh of a row pitch across them.
 
 **C1 and C2 in units.** The Magic generator draws a cap_cmim of at most 30u a side, so each 65u by 65u capacitor is a 3 by 2 array of 26.54u units (4226 µm², 0.03% more area and 15 fF more perimeter capacitance).
 
