@@ -10,6 +10,18 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 **CN on the wrong node.** D1 already carries the two Md gates, so a balancing gate capacitor on D1 made the imbalance worse. CN sits on D2, which cuts the common-mode feedthrough at 1 MHz from 2.9e-4 to 6.8e-6 V/V at the input (scratch, tt). A width sweep put the best CN at 4/3 of Md, as expected.
 
+**A's tail in triode at four corners.** MT (20u/2u) mirrored the 2u/2u VBN diode at gm/ID 7.6, so its knee (vdss 0.23 V at tt) sat above the 0.16 to 0.21 V left under TAIL. Its margin was −16 mV at tt and −34 mV at ss_cold, and I0 followed the D-node voltages instead of the mirror (ac bench operating point, schematic). VBN is now a low-density unit (32u/2u at about 10 µA, gm/ID 20) and MT is ten of them (320u/2u), which puts MT's knee at 0.11 V at ss_cold. A first try with 1 µm mirrors gave 40% more current in the output stage's VBT branch than in the diode, because of channel-length modulation at 0.8 V against 0.27 V, so every VBN mirror stays at 2 µm.
+
+**Mi's headroom under a common-mode tone at ff_hot.** With MT saturated, I0 follows VBN's constant-gm current from 35 µA at ss_cold to 93 µA at ff_hot. Md at 18u/4u then left Mi 62 mV at ff_hot, and the trough of a 50 mV common-mode tone took nearly all of it. THD of the 6.36 mV signal with the tone was −39.3 dBc at ff_hot (thd deck with the tone added, ff_hot, schematic), and the first cut gave the same −39.2 dBc there. Raising the electrode bias to 0.45 and 0.50 V gave −50.8 and −57.8 dBc, which confirmed the cause. A wider Md lowers D1 at ff_hot but also lowers TAIL at ss_cold. Md at 22u with M3/M4 at 300u/1u left MT 38 mV at ss_cold, so M3 and M4 went to 600u/1u (gm/ID 30 at ss_cold, 20 mV less Vgs). A 300u/0.5u pair of the same W/L was tried first and gave MT only 25 mV, because the short channel's threshold is higher. The Md sweep with 600u/1u pairs gave:
+
+| Md | MT margin, ss_cold | Mi margin, ff_hot | THD with CM tone, ff_hot |
+|---|---|---|---|
+| 22u/4u | 58 mV | 106 mV | −50.2 dBc |
+| 23u/4u | 53 mV | 116 mV | −52.0 dBc |
+| 24u/4u | 48 mV | 125 mV | −53.4 dBc |
+
+Md is 23u/4u and CN 30.7u/4u (ac bench operating point and thd deck with the tone, schematic). The higher I0 at ff_hot also raised the input loop's crossover to 12.5 MHz and took pm_input to 48.7° there. C1 and C2 grew from 57.5u to 65u a side, which brought it back to 52.0° (stability bench, ff_hot, schematic).
+
 **Zero-current state.** From D1 = D2 = 0 V the stage stayed at 1.2 nA a branch for 30 µs at ss_cold with no start-up branch (scratch, `.ic`). MK1 and MK2 now pull O1 and O2 down equally while D1 or D2 is low, and MK3 and MK4 turn them off. The replica current reaches 99% in 86 ns at tt and 230 ns at ss_cold, and the branch is left with 4 pA to 6 nA of leakage per side.
 
 ## Input stage layout (cfia_input)
@@ -42,9 +54,17 @@ These come from `signoff run signoff/coquia_input.toml` on the extracted netlist
 
 **Output common mode off VCM.** The loads, the CMFB diode and the drivers had different finger widths, so the narrow-width threshold shift moved their current ratios and the output common mode sat 9 to 20 mV off VCM. Every device of that set now has 2 µm fingers, and the error is 2 mV at tt and 8 mV at ff_hot (scratch).
 
+**Common-mode tone modulates the gain.** The replica cascodes had their gates at VCM, so the replica drains sat at VCM + Vsg while Ms's drains S1 and S2 followed the input common mode, and the copy ratio moved with it. With a 50 mV tone at the signal's frequency, THD was −42.5 dBc at ss_cold (thd deck with the tone, schematic). The cascodes are now driven by a small loop that holds their common source ST at RM, the midpoint of R1's four units. ST is the tracking branch's cascode source, which sits at the replicas' common mode because M21 carries I0 in the same unit as M14 and M17. The loop is an NMOS pair (MA1 on RM, MA2 on ST) into a PMOS mirror, with CZ at its output Z and an NMOS follower (MF) down to the cascode gates (CAS). The cascodes no longer need Mi's unit and are 120u/0.5u, so CAS carries about 1 pF instead of 18 pF. The sizes came out of the headroom window at Z: Z must stay above ATAIL at ff_hot and below VDD at ss_hot with the tone's crest on RM. A 10u/1u mirror left MA1 in triode at ss (ZD too low), a 20u/0.5u follower left MA2 in triode at ff_hot (Z too low), and a 2u/1u follower took MA4 to 11 mV at ss_hot with VCM at 0.45 V. The kept set (MA1/MA2 2u/1u, MA3/MA4 80u/1u, MF 10u/1u) keeps every device of the loop at 83 mV or more at the five corners with VCM at 0.35, 0.40, 0.45 and 0.50 V (ac bench operating point, schematic). THD with the tone is now −67.4, −63.9, −64.6, −63.6 and −52.0 dBc at ss_cold, ss_hot, tt, ff_cold and ff_hot (thd deck with the tone, schematic).
+
+**Tracking cascode and sinks at a low electrode bias.** With VCM at 0.35 V at ff_hot, M21 kept 11 mV and the sinks M23 and M24 (18u/4u at gm/ID 4.8) about none, because their drains follow VCM while their knees grow with I0. The tracking diode and the sinks are now 36u/4u, which gives M21 146 mV and the sinks 100 mV or more there (ac bench operating point, ff_hot, VCM 0.35 V, schematic).
+
+**CMFB tail in triode.** M41 shared VBP at gm/ID 5.5 and had −5 mV at ss_cold and −49 mV at ss_hot. It now has a local diode (M46, one VBN unit, into M47 at 50u/1u), and M41 is 100u/1u at gm/ID 18, which leaves it 95 mV at ss_hot (ac bench operating point, schematic).
+
 **Current budget.** The output stage draws 371 µA at tt against 350 µA, because of the local tail bias and the two pull-ups. The macro is still at 0.725 mW (power bench, tt, schematic).
 
 ## Bias (cfia_bias)
+
+**M2 at its knee.** The PMOS mirror M3/M4 ran at gm/ID 5.5, and its Vsg left M2 15 mV above vdss at ss_hot. M3, M4 and M5 are now 16u/2u (gm/ID 10), which leaves M2 198 mV there. M7, which feeds the VBP diode, mirrored NGATE at gm/ID 6 and then had 44 mV at ss_hot, so it now mirrors the low-density VBN diode and keeps 159 mV (ac bench operating point, ss_hot, schematic).
 
 The beta-multiplier starts on its own in these models: with the kick device removed and the core forced off, it still reached 9.5 µA in 87 ns. The start-up branch is therefore not exercised by any simulation here and is kept for silicon, where a zero-current state can hold. The core current follows the constant-gm law from 7.2 µA at ss_cold to 15.4 µA at ff_hot.
 
