@@ -3,8 +3,12 @@ Design review
 
 The plan of Coquia was reviewed before any design work by reviewers who had no part
 in it, working concrete cases by hand at the worst corner. A second reading of the
-revised plan added the last two rows. Each row gives the failing case, how serious
-it was, what the design does about it and which run shows it.
+revised plan added rows 13 and 14. Rows 15 to 27 come from a review of the first
+transistor-level netlist, which was read device by device and simulated at the
+corners and crossings. Rows 28 to 30 come from a review of the common-mode tracking
+loop of row 19, made by hand from the specification, the plan and a description of
+the change before it was built. Each row gives the failing case, how serious it
+was, what the design does about it and which run shows it.
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +89,83 @@ it was, what the design does about it and which run shows it.
      - serious
      - The system bench reports the probe gain only when, in the same run, TONE reads it times 100 within 3%, SHORT closes the short switches and cuts the probe tone, and the gain returns after TEST falls. The input offset is printed there and for every CMRR sample.
      - system bench (gain, tone_ratio, short_leak, input_offset_uv); cmrr bench (input_offset_uv).
+   * - 15
+     - The loop amplifier's tail MT (20u/2u) runs in triode at four of five corners (−34 mV at ss_cold), so I0 follows the D-node voltages instead of the mirror.
+     - serious
+     - VBN is a low-density unit (gm/ID 20) and MT is ten of them (320u/2u). M3/M4 are 600u/1u to lower their Vgs, which leaves MT 53 mV at ss_cold.
+     - ac bench (sat_margin_mv) at every corner; the margins deck with --schematic names MT (make crossings, doc/crossings.md).
+   * - 16
+     - The CMFB tail M41 shares VBP at gm/ID 5.5 and runs in triode at ss_cold and ss_hot (−49 mV).
+     - moderate
+     - M41 has a local diode fed by one VBN unit and runs at gm/ID 18 (100u/1u).
+     - ac bench (sat_margin_mv) at every corner.
+   * - 17
+     - Bias M2 keeps 15 mV of saturation margin at ss_hot, because the PMOS mirror runs at gm/ID 5.5.
+     - moderate
+     - M3 to M5 are four times wider (gm/ID 10), and M7 mirrors the low-density VBN diode.
+     - ac bench (sat_margin_mv) at every corner.
+   * - 18
+     - Only Ms's headroom is printed, with a 2·ID/gm knee that flatters it, and the devices that do leave saturation are in no bench.
+     - moderate
+     - The ac bench prints the smallest Vds − vdss (in magnitude) over the saturated devices of the blocks that stay schematic, and Ms through its replicas, naming the device in its log. The margins deck adds the drawn input stage's devices with --schematic. The design target is 50 mV.
+     - ac bench (sat_margin_mv) at every corner; margins deck at the five corners and the crossings (doc/crossings.md).
+   * - 19
+     - A 50 mV common-mode tone at the signal's frequency modulates the gain, so THD is −42.8 dBc at ss_cold, because the replica drains sit at VCM + Vsg while Ms's drains follow the input common mode. A trial with the cascode gates on the inputs loaded INP and INN and took pm_input to 12°.
+     - serious
+     - R1 is four units around a midpoint RM. A small loop in cfia_output (NMOS pair, mirror, follower) holds the replica cascodes' common source ST at RM, so the replica drains follow S without loading the inputs. The cascodes are 120u/0.5u. The design target is −50 dBc, met at every corner (−52.0 dBc at ff_hot, schematic).
+     - thd bench (thd_cm_dbc) at every corner; stability bench (pm_input_deg, pm_cas_deg).
+   * - 20
+     - An AC bench whose operating point failed gmin and source stepping falls back silently to a transient operating point and prints a false gain (9.16 V/V on one sample at ss_cold).
+     - serious
+     - Every bench that rests on an operating point checks the powered-up state (replica current and output common mode in their windows, and no fallback message in the log) and refuses the run otherwise.
+     - pytest case of the refusal on a garbled and on a fallen-back run; the 30 CMRR samples at ss_cold among the crossings.
+   * - 21
+     - The op-amp's own first-stage common-mode loop (RDN and RDP onto CMD, driving M34B and M35B) is never opened.
+     - moderate
+     - CMD and CMD_IN are ports of cfia_output and of the core, joined at the top level, so the stability bench opens that loop too.
+     - stability bench (pm_opamp_cm_deg) at every corner.
+   * - 22
+     - Start-up is shown for the bias and Ms only.
+     - moderate
+     - The startup bench also follows the output common mode after both ramps. Ms's currents are read on the replicas, since the drawn input stage's devices are renumbered.
+     - startup bench (settle_us) at every corner.
+   * - 23
+     - The pad admittance has a negative real part (about −4.4 µS at 1 MHz on INP at tt), from D2's swing through Mi2's gate-drain capacitance.
+     - moderate
+     - Harmless with 1 kΩ electrodes. A run with electrode impedances up to 100 kΩ a side shows no peaking and no ringing. The datasheet will state the admittance.
+     - design run recorded in doc/design_notes.md; the datasheet, not built yet.
+   * - 24
+     - The thinnest loop gain and margins sit at crossings, not at locked corners (T of 25.9 at ff, 1.08 V, 85 °C; op-amp and CMFB margins lowest at ss with bcs passives, hot).
+     - moderate
+     - These corners are in the crossing configuration, run once on the final netlist.
+     - make crossings (doc/crossings.md).
+   * - 25
+     - Noise below 100 kHz is unmeasured and flicker-dominated (81 to 89 nV/√Hz at 1 kHz).
+     - moderate
+     - The noise bench also prints 1 kHz, 10 kHz and 1 MHz and the integrated noise from 1 kHz to 1.2 MHz. The datasheet will show the spectrum.
+     - noise bench (vn_1k, vn_10k, vn_1m, vn_int_uv) at every corner.
+   * - 26
+     - The leaf schematics are grids of devices joined only by labels, so the pairs, mirrors and loops can't be read in xschem.
+     - moderate
+     - Each leaf cell is drawn as a schematic, with wires for local nets, labels where a net leaves the drawing and vector instances for the resistor strings.
+     - pytest comparison of each redrawn cell's netlist with its reference, device for device.
+   * - 27
+     - The ac bench reads a peaked response as a wide one (11 MHz of bandwidth with a 69 V/V peak in the trial of row 19).
+     - moderate
+     - The ac bench also prints the largest gain over the 10 kHz gain. The design target is 1 dB.
+     - ac bench (peaking_db) at every corner.
+   * - 28
+     - The tracking loop's amplifier runs out of headroom at the top of the input common mode: at ss_cold with 0.45 V on the gates, MA1 keeps 0.09 to 0.12 V and MA4 none, so the loop clips and the fault of row 19 returns on the tone's crest.
+     - moderate
+     - MA3/MA4 are 80u/1u (low Vsg), MA1/MA2 2u/1u (a lower ATAIL), and the follower MF 10u/1u sets Z between the two limits. Every device of the loop keeps 83 mV or more at the five corners with VCM from 0.35 to 0.50 V.
+     - ac bench operating point with VCM at 0.35, 0.45 and 0.50 V (doc/design_notes.md); the VCM crossings (doc/crossings.md).
+   * - 29
+     - The new loop has no stability or headroom coverage, though every feedback amplifier's stability must be shown.
+     - moderate
+     - CAS and CAS_IN are ports of cfia_output and of the core, joined at the top level, so the stability bench opens the loop. Its devices are in the ac bench's saturation margin.
+     - stability bench (pm_cas_deg) at every corner; ac bench (sat_margin_mv).
+   * - 30
+     - The loop corrects only the common mode. With 40u/0.5u cascodes, SRP − SRN swings about 3.8 times the input while S1 − S2 swings once, so the replicas copy about 1.2% low, over the 1% budget line.
+     - minor
+     - The cascodes are 120u/0.5u (gm/ID about 20), which the same hand estimate puts near 0.8%. The error is linear and is centred with the rest of the gain error.
+     - ac bench (gain_10k) at every corner.
