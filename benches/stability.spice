@@ -15,7 +15,7 @@ vtone_n tone_n 0 0.4
 vtest test 0 0
 vtck tck 0 0
 xcore vdd 0 inp_pad inn_pad vcm tone_p tone_n test tck outp outn
-+ o1 o2 g1 g2 vgp vgn amp_p amp_n cmc_out cmc_in cmd cmd cas cas coquia_core
++ o1 o2 g1 g2 vgp vgn amp_p amp_n cmc_out cmc_in cmd cmd cas_out cas_in coquia_core
 cload_p outp 0 2p
 cload_n outn 0 2p
 
@@ -34,6 +34,10 @@ iinject_a2 0 vgn dc 0 ac 0
 * common-mode feedback loop
 vbreak_c cmc_in cmc_out dc 0 ac 0
 iinject_c 0 cmc_out dc 0 ac 0
+
+* cascode gate driver loop
+vbreak_s cas_in cas_out dc 0 ac 0
+iinject_s 0 cas_out dc 0 ac 0
 
 * One break is driven at a time, since the halves of a loop need not be equal.
 .control
@@ -81,4 +85,13 @@ alter @vbreak_c[acmag] = 0
 alter @iinject_c[acmag] = 1
 ac dec 20 1k 1g
 wrdata cmfb_i1.txt v(cmc_out) i(vbreak_c)
+alter @iinject_c[acmag] = 0
+
+alter @vbreak_s[acmag] = 1
+ac dec 20 1k 1g
+wrdata cas_v1.txt v(cas_out) v(cas_in)
+alter @vbreak_s[acmag] = 0
+alter @iinject_s[acmag] = 1
+ac dec 20 1k 1g
+wrdata cas_i1.txt v(cas_out) i(vbreak_s)
 .endc

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margins of the stability bench's three loops, from its double injections."""
+"""Phase margins of the stability bench's loops, from its double injections."""
 import numpy as np
 
 from measure import waves
@@ -9,6 +9,7 @@ LOOPS = {
     "input": (("o2", "g1", "vbreak_i1"), ("o1", "g2", "vbreak_i2")),
     "output": (("vgp", "amp_p", "vbreak_a1"), ("vgn", "amp_n", "vbreak_a2")),
     "cmfb": (("cmc_out", "cmc_in", "vbreak_c"),),
+    "cas": (("cas_out", "cas_in", "vbreak_s"),),
 }
 
 
