@@ -171,20 +171,21 @@ set y 120.0
 set x -46.5
 foreach piece {CN Md1 Md2 CN Md2 Md1 CN} {
     switch $piece {
-        CN  { set w 8; set gates {VSS D2 VSS}; set stripes {VSS VSS VSS VSS} }
-        Md1 { set w 9; set gates {VSS D1 D1}; set stripes {VSS VSS D1 D1} }
-        Md2 { set w 9; set gates {VSS D1 D2}; set stripes {VSS VSS D2 D2} }
+        CN  { set w 10.23; set gates {VSS D2 VSS}; set stripes {VSS VSS VSS VSS} }
+        Md1 { set w 11.5; set gates {VSS D1 D1}; set stripes {VSS VSS D1 D1} }
+        Md2 { set w 11.5; set gates {VSS D1 D2}; set stripes {VSS VSS D2 D2} }
     }
     if {$x > 0} { set gates [lreverse $gates]; set stripes [lreverse $stripes] }
     mos md[incr count] sg13_lv_nmos $x $y $w 4 $gates $stripes VSS
     set x [expr {$x + 15.5}]
 }
-route [tracks [expr {$y - 2}] 2 {D1 VSS D2}] [tracks [expr {$y + 5.7}] 0.8 {D1 VSS D2}]
+route [tracks [expr {$y - 2}] 2 {D1 VSS D2}] [tracks [expr {$y + 6.9}] 0.8 {D1 VSS D2}]
 
-# M3 M4: 12 fingers of 12.5u a piece, order M3 M4 M4 M3
+# M3 M4: 12 fingers of 12.5u a piece, order M3 M4 M4 M3 M4 M3 M3 M4, which
+# puts both centroids on the axis and cancels a quadratic gradient too
 set y 100.0
 set gates TAIL; set stripes {TAIL TAIL}
-foreach {gate drain} {D1 O1 D2 O2 D2 O2 D1 O1} {
+foreach {gate drain} {D1 O1 D2 O2 D2 O2 D1 O1 D2 O2 D1 O1 D1 O1 D2 O2} {
     lappend gates {*}[repeat 12 $gate]
     lappend stripes {*}[concat {*}[repeat 6 [list $drain TAIL]]]
 }
