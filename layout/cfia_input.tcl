@@ -167,6 +167,7 @@ route [dict create RM [expr {$y + 3.965}] S1 [expr {$y - 3.965}] S2 [expr {$y - 
 
 # Md1 Md2 CN, one finger a piece, order CN Md1 Md2 CN Md2 Md1 CN.
 # The dummy beside a drain is tied to that drain.
+# CN's 30.7u has no three-way split on the 10 nm grid, so its fingers are 10.23u.
 set y 120.0
 set x -46.5
 foreach piece {CN Md1 Md2 CN Md2 Md1 CN} {
