@@ -14,23 +14,23 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 ## Input stage layout (cfia_input)
 
-The input stage is drawn by layout/cfia_input.tcl with the kit's Magic generators (`make layout`, picture in doc/cfia_input_layout.png) and signed off on its own by signoff/coquia_input.toml. Every device sits in its own guard ring. Mi1 and Mi2 form a cross-quad of 30-finger pieces, each in a well tied to its source. M3 and M4 run M3 M4 M4 M3 in one diffusion, and Md1, Md2 and CN run CN Md1 Md2 CN Md2 Md1 CN in one-finger pieces. R1 sits on the axis with its S1 units on the left and its S2 units on the right, and C1 and C2 sit side by side below. Each pair has a dummy finger at both ends of its diffusion.
+The input stage is drawn by layout/cfia_input.tcl with the kit's Magic generators (`make layout`, picture in doc/cfia_input_layout.png) and signed off on its own by signoff/coquia_input.toml. Every device sits in its own guard ring. Mi1 and Mi2 form a cross-quad of 30-finger pieces, each in a well tied to its source. M3 and M4 share one diffusion in eight groups of 12 fingers, ordered M3 M4 M4 M3 M4 M3 M3 M4, so both centroids sit on the axis and a quadratic gradient cancels as well. Md1, Md2 and CN run CN Md1 Md2 CN Md2 Md1 CN in one-finger pieces. R1 sits on the axis with its S1 units on the left and its S2 units on the right, and C1 and C2 sit side by side below. Each pair has a dummy finger at both ends of its diffusion.
 
-**Finger width moves the tail current.** With MT drawn as 20 fingers of 16u, the extracted loop put D at 0.52 V and the crossover at 11.0 MHz, against 0.45 V and 7.9 MHz on the schematic, and the phase margin fell from 60.9° to 52.7° (input_loop bench, tt). The schematic with MT at ng=20 gave nearly the same (0.50 V, 11.3 MHz, 52.4°). The kit's NMOS carries 15.6% more current in a 16u finger than in an 8u one at the same gate voltage (scratch, tt), so the tail no longer mirrored the 8u fingers of the bias diode. Every device is now drawn with its schematic finger width, except M3 and M4. They have 12.5u fingers, so that 24 fingers form an exact centroid, which moves TAIL by 5 mV at tt (schematic with ng=24). A PMOS with 13.75u fingers carries 1% less than the output replicas' 10u fingers (scratch, tt), so Ms, M5 and M6 keep 11 fingers of 10u. With an odd count, one finger of each stands alone at a row end, and the second row is the first turned half round with 1 and 2 swapped. The centroids then agree within 0.05 finger pitch along the rows and one eleventh of a row pitch across them.
+**Finger width moves the tail current.** With MT drawn as 20 fingers of 16u, the extracted loop put D at 0.52 V and the crossover at 11.0 MHz, against 0.45 V and 7.9 MHz on the schematic, and the phase margin fell from 60.9° to 52.7° (input_loop bench, tt). The schematic with MT at ng=20 gave nearly the same (0.50 V, 11.3 MHz, 52.4°). The kit's NMOS carries 15.6% more current in a 16u finger than in an 8u one at the same gate voltage (scratch, tt), so the tail no longer mirrored the 8u fingers of the bias diode. Every device is now drawn with its schematic finger width, except M3 and M4. They have 48 fingers of 12.5u instead of 60 of 10u, so that eight equal groups form an exact centroid, which raises TAIL from 221.4 to 226.7 mV (input_loop bench, tt, schematic with ng=48). CN cannot be split into three equal fingers on the 10 nm grid, so it is drawn as three 10.23u fingers (30.69u against 30.7u), well inside the 1% that LVS allows. CN only loads D2, so no current ratio depends on its finger. A PMOS with 13.75u fingers carries 1% less than the output replicas' 10u fingers (scratch, tt), so Ms, M5 and M6 keep 11 fingers of 10u. With an odd count, one finger of each stands alone at a row end, and the second row is the first turned half round with 1 and 2 swapped. The centroids then agree within 0.05 finger pitch along the rows and one eleventh of a row pitch across them.
 
 **C1 and C2 in units.** The Magic generator draws a cap_cmim of at most 30u a side, so each 65u by 65u capacitor is a 3 by 2 array of 26.54u units (4226 µm², 0.03% more area and 15 fF more perimeter capacitance).
 
-**Results.** DRC is clean, and LVS matches 23 devices and 10 ports. The drawn area is 47,384 µm², more than twice the 0.020 mm² of the budget, mostly for the two capacitors and the spacing between rows. The input_loop bench opens the loop at G1 and G2, drives the stage through the probe model with VBN from cfia_bias, and loads O1 and O2 with a replica and a tracking half-unit each, whose drains are held at 0.85 V through 100 Ω.
+**Results.** DRC is clean, and LVS matches 23 devices and 10 ports. The drawn area is 47,384 µm², more than twice the 0.020 mm² of the budget, mostly for the two capacitors and the spacing between rows. The wider M3/M4 row still fits within the width that the capacitors set. The input_loop bench opens the loop at G1 and G2, drives the stage through the probe model with VBN from cfia_bias, and loads O1 and O2 with a replica and a tracking half-unit each, whose drains are held at 0.85 V through 100 Ω.
 
 | Corner | pm_deg | crossover (MHz) | T at 10 kHz | S (mV) | D (mV) | TAIL (mV) |
 |---|---|---|---|---|---|---|
-| tt | 61.2 | 7.50 | 37.4 | 780 | 451 | 239 |
-| ss_cold | 69.9 | 4.94 | 33.0 | 823 | 436 | 176 |
-| ss_hot | 66.6 | 5.98 | 34.4 | 792 | 503 | 281 |
-| ff_cold | 54.0 | 9.83 | 40.1 | 753 | 427 | 235 |
-| ff_hot | 53.2 | 10.74 | 32.4 | 728 | 519 | 360 |
+| tt | 62.0 | 7.09 | 37.2 | 780 | 413 | 227 |
+| ss_cold | 70.6 | 4.63 | 31.9 | 822 | 405 | 168 |
+| ss_hot | 66.8 | 5.72 | 34.9 | 791 | 456 | 267 |
+| ff_cold | 55.1 | 9.24 | 40.0 | 752 | 391 | 223 |
+| ff_hot | 52.9 | 10.39 | 38.8 | 726 | 464 | 340 |
 
-These come from `signoff run signoff/coquia_input.toml` on the extracted netlist (capacitance only). The schematic gives 52.7° to 69.8° on the same bench. The planted fault tests/faults/tail_dummies_counted_in.patch draws MT with 38 conducting fingers, and LVS reports W=304 against W=320.
+These come from `signoff run signoff/coquia_input.toml` on the extracted netlist (capacitance only). The schematic gives 52.2° (ff_hot) to 70.4° (ss_cold) on the same bench. The planted fault tests/faults/tail_dummies_counted_in.patch draws MT with 38 conducting fingers, and LVS reports W=304 against W=320.
 
 ## Output stage and CMFB (cfia_output, cfia_cmfb)
 
