@@ -1,12 +1,13 @@
 * Coquia cmrr bench: differential gain and a 50 mV common-mode tone at 1 MHz
 .include netlists.spice
 
+.param vcm=0.4
 vsupply supply 0 {vdd}
-vcm vcm_src 0 0.4
+vcm vcm_src 0 {vcm}
 vdiff tissue_p tissue_n dc 0 ac 1
 vtissue tissue_n 0 dc 0 sin(0 50m 1meg)
-vtone_p tone_p 0 0.4
-vtone_n tone_n 0 0.4
+vtone_p tone_p 0 {vcm}
+vtone_n tone_n 0 {vcm}
 vtest test 0 0
 vtck tck 0 0
 xrig supply tissue_p tissue_n tone_p tone_n test tck vcm_src outp outn rig
@@ -16,6 +17,14 @@ xrig supply tissue_p tissue_n tone_p tone_n test tck vcm_src outp outn rig
 set wr_singlescale
 set wr_vecnames
 op
+
+* powered-up state
+let replica_n_ua = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm13.nsg13_lv_pmos[ids])
+let replica_p_ua = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm16.nsg13_lv_pmos[ids])
+let out_cm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm_src))
+let in_cm_error_mv = 1e3 * ((v(xrig.xdut.xcore.inp) + v(xrig.xdut.xcore.inn)) / 2 - v(vcm_src))
+print replica_n_ua replica_p_ua out_cm_error_mv in_cm_error_mv
+
 let out_offset_mv = 1e3 * (v(outp) - v(outn))
 print out_offset_mv
 

@@ -3,19 +3,20 @@
 
 * The macro as in netlist/coquia.spice, with each loop opened at its break for a
 * double injection (a series voltage run, then a shunt current run).
+.param vcm=0.4
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
-vcm vcm_src 0 0.4
+vcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 100
 vtissue_p tissue_p 0 0
 vtissue_n tissue_n 0 0
 xprobe tissue_p tissue_n inp_pad inn_pad vcm probe
-vtone_p tone_p 0 0.4
-vtone_n tone_n 0 0.4
+vtone_p tone_p 0 {vcm}
+vtone_n tone_n 0 {vcm}
 vtest test 0 0
 vtck tck 0 0
 xcore vdd 0 inp_pad inn_pad vcm tone_p tone_n test tck outp outn
-+ o1 o2 g1 g2 vgp vgn amp_p amp_n cmc_out cmc_in cmd cmd coquia_core
++ o1 o2 g1 g2 vgp vgn amp_p amp_n cmc_out cmc_in cmd_out cmd_in coquia_core
 cload_p outp 0 2p
 cload_n outn 0 2p
 
@@ -35,10 +36,30 @@ iinject_a2 0 vgn dc 0 ac 0
 vbreak_c cmc_in cmc_out dc 0 ac 0
 iinject_c 0 cmc_out dc 0 ac 0
 
+* op-amp's first-stage common-mode loop, RDN and RDP averaging onto M34B and M35B
+vbreak_d cmd_in cmd_out dc 0 ac 0
+iinject_d 0 cmd_out dc 0 ac 0
+
+* The CMFB loop holds the first stage's common mode as well, so this loop's gain can
+* stay below 1 at every frequency. measure.stability then prints its largest gain.
+
+* With the CMD loop split, the direct Newton solution fails after its 1000 iterations
+* and leaves gmin stepping a poor start, which takes five times as long. Gmin
+* stepping from the start converges at once, and a fallback is refused by the post.
+.options noopiter
+
 * One break is driven at a time, since the halves of a loop need not be equal.
 .control
 set wr_singlescale
 set wr_vecnames
+op
+
+* powered-up state
+let replica_n_ua = 1e6 * abs(@n.xcore.xout.xm13.nsg13_lv_pmos[ids])
+let replica_p_ua = 1e6 * abs(@n.xcore.xout.xm16.nsg13_lv_pmos[ids])
+let out_cm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let in_cm_error_mv = 1e3 * ((v(xcore.inp) + v(xcore.inn)) / 2 - v(vcm))
+print replica_n_ua replica_p_ua out_cm_error_mv in_cm_error_mv
 
 alter @vbreak_i1[acmag] = 1
 ac dec 20 1k 1g
@@ -81,4 +102,13 @@ alter @vbreak_c[acmag] = 0
 alter @iinject_c[acmag] = 1
 ac dec 20 1k 1g
 wrdata cmfb_i1.txt v(cmc_out) i(vbreak_c)
+alter @iinject_c[acmag] = 0
+
+alter @vbreak_d[acmag] = 1
+ac dec 20 1k 1g
+wrdata opamp_cm_v1.txt v(cmd_out) v(cmd_in)
+alter @vbreak_d[acmag] = 0
+alter @iinject_d[acmag] = 1
+ac dec 20 1k 1g
+wrdata opamp_cm_i1.txt v(cmd_out) i(vbreak_d)
 .endc

@@ -5,12 +5,13 @@
 * as 100 mV peak on TONE_P and TONE_N once three TCK edges have entered TONE. TCK
 * then stays low, so the sequencer holds TONE. Each tone runs only in its own
 * state, so leakage through an open switch can't add to the other reading.
+.param vcm=0.4
 vsupply supply 0 {vdd}
-vcm vcm_src 0 0.4
+vcm vcm_src 0 {vcm}
 bsignal tissue_p tissue_n v = '1m * sin(2 * pi * 100k * time) * (time < 40u)'
 vtissue tissue_n 0 dc 0
-vtone_p tone_p 0 dc 0.4 sin(0.4 50m 100k 50u)
-vtone_n tone_n 0 dc 0.4 sin(0.4 -50m 100k 50u)
+vtone_p tone_p 0 dc {vcm} sin({vcm} 50m 100k 50u)
+vtone_n tone_n 0 dc {vcm} sin({vcm} -50m 100k 50u)
 vtest test 0 pwl(0 0 48u 0 48.005u {vdd})
 vtck tck 0 pulse(0 {vdd} 49u 2n 2n 0.5u 1u 3)
 xrig supply tissue_p tissue_n tone_p tone_n test tck vcm_src outp outn rig
@@ -18,6 +19,15 @@ xrig supply tissue_p tissue_n tone_p tone_n test tck vcm_src outp outn rig
 .control
 set wr_singlescale
 set wr_vecnames
+op
+
+* powered-up state
+let replica_n_ua = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm13.nsg13_lv_pmos[ids])
+let replica_p_ua = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm16.nsg13_lv_pmos[ids])
+let out_cm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm_src))
+let in_cm_error_mv = 1e3 * ((v(xrig.xdut.xcore.inp) + v(xrig.xdut.xcore.inn)) / 2 - v(vcm_src))
+print replica_n_ua replica_p_ua out_cm_error_mv in_cm_error_mv
+
 save v(outp) v(outn) v(xrig.xdut.xcore.inp) v(xrig.xdut.xcore.inn)
 tran 10n 90u 0 20n
 wrdata testpath.txt v(outp) v(outn) v(xrig.xdut.xcore.inp) v(xrig.xdut.xcore.inn)

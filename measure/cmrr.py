@@ -1,30 +1,18 @@
 #!/usr/bin/env python3
 """CMRR at 1 MHz from the cmrr bench's AC gain and its common-mode transient."""
 import math
-import re
 
-from measure import waves
+from measure import operating, waves
+from measure.operating import logged
 
 FREQUENCY = 1e6
 TONE = 50e-3
 START, STOP = 4e-6, 10e-6
 
 
-def logged(text, name):
-    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
-    if not found:
-        raise waves.MeasureError(f"the run log has no {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise waves.MeasureError(f"the run log's {name} is {found[-1]!r}") from None
-
-
 def measure(folder):
-    log = folder / "run.log"
-    if not log.exists():
-        raise waves.MeasureError(f"{log}: no run log")
-    text = log.read_text(errors="replace")
+    text = operating.read_log(folder)
+    operating.check_powered(text)
     differential, low, common = (logged(text, name) for name in ("gdm_1m", "gdm_10k", "gcm_1m"))
     table = waves.read_table(folder / "cmrr.txt")
     time = waves.column(table, "time")

@@ -1,15 +1,22 @@
 #!/usr/bin/env python3
-"""Phase margins of the stability bench's three loops, from its double injections."""
+"""Phase margins of the stability bench's loops, from its double injections."""
+import math
+
 import numpy as np
 
-from measure import waves
+from measure import operating, waves
 
 # loop: its breaks, each (driver side, load side, break source)
 LOOPS = {
     "input": (("o2", "g1", "vbreak_i1"), ("o1", "g2", "vbreak_i2")),
     "output": (("vgp", "amp_p", "vbreak_a1"), ("vgn", "amp_n", "vbreak_a2")),
     "cmfb": (("cmc_out", "cmc_in", "vbreak_c"),),
+    "opamp_cm": (("cmd_out", "cmd_in", "vbreak_d"),),
 }
+
+# Loops whose gain may stay below 1 at every frequency. Their largest gain is
+# printed, and a phase margin only where they reach 1.
+BOUNDED = {"opamp_cm"}
 
 
 def matrices(folder, name):
@@ -34,10 +41,16 @@ def matrices(folder, name):
 
 
 def measure(folder):
+    operating.check_powered(operating.read_log(folder))
     figures = {}
     for name in LOOPS:
         frequency, *runs = matrices(folder, name)
         loops = waves.loop_gains(*runs)
+        if name in BOUNDED:
+            peak = float(np.max(np.abs(loops)))
+            figures[f"{name}_peak_db"] = 20 * math.log10(peak)
+            if peak <= 1:
+                continue
         margin, crossover = waves.worst_margin(frequency, loops)
         figures[f"pm_{name}_deg"] = margin
         figures[f"crossover_{name}_mhz"] = crossover / 1e6

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Test-path gain times 100 over direct-path gain, from the testpath bench."""
-from measure import waves
+from measure import operating, waves
 
 FREQUENCY = 100e3
 DIRECT = (10e-6, 40e-6)
@@ -16,6 +16,7 @@ def path_gains(time, output):
 
 
 def measure(folder):
+    operating.check_powered(operating.read_log(folder))
     table = waves.read_table(folder / "testpath.txt")
     time = waves.column(table, "time")
     output = waves.column(table, "v(outp)") - waves.column(table, "v(outn)")

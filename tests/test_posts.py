@@ -1,4 +1,6 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,12 +9,15 @@ from measure import cmrr, startup, stability, system, testpath, waves
 from tables import write_table
 from test_waves import injections, loop
 
+POWERED = Path(__file__).parent / "cases" / "ac_powered.log"
 
-def write_loop(folder, name, second):
+
+def write_loop(folder, name, second, scale=1.0):
     """The injection tables of one loop, as the stability bench writes them."""
     frequency = np.logspace(3, 9, 121)
     breaks = stability.LOOPS[name]
     forward_gain, source, load, true = loop(frequency, second=second)
+    forward_gain, true = scale * forward_gain, scale * true
     if len(breaks) == 1:
         forward_gain, source, load, true = (x[:, :1, :1] for x in (forward_gain, source, load, true))
     returned, forward, node, through = injections(forward_gain, source, load)
@@ -27,21 +32,44 @@ def write_loop(folder, name, second):
 
 
 def test_stability_gives_each_loop_its_margin(tmp_path, capsys):
-    seconds = {"input": 3e6, "output": 1e6, "cmfb": 0.4e6}
+    seconds = {"input": 3e6, "output": 1e6, "cmfb": 0.4e6, "opamp_cm": 2e6}
     expected = {}
     for name, second in seconds.items():
         frequency, eigen = write_loop(tmp_path, name, second)
         expected[name] = min(waves.phase_margin(frequency, eigen[:, k])[0] for k in range(eigen.shape[1]) if abs(eigen[0, k]) > 1)
+    shutil.copy(POWERED, tmp_path / "run.log")
     stability.measure(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     for name in seconds:
         assert float(printed[f"pm_{name}_deg"]) == pytest.approx(expected[name], abs=0.2)
-    assert float(printed["pm_input_deg"]) > float(printed["pm_output_deg"]) > float(printed["pm_cmfb_deg"])
+    assert float(printed["pm_input_deg"]) > float(printed["pm_opamp_cm_deg"]) > float(printed["pm_output_deg"]) > float(printed["pm_cmfb_deg"])
+    assert float(printed["opamp_cm_peak_db"]) > 0
+
+
+def test_stability_prints_the_peak_of_a_loop_below_one(tmp_path, capsys):
+    for name, second in {"input": 3e6, "output": 1e6, "cmfb": 0.4e6}.items():
+        write_loop(tmp_path, name, second)
+    _, eigen = write_loop(tmp_path, "opamp_cm", 2e6, scale=2e-3)
+    shutil.copy(POWERED, tmp_path / "run.log")
+    stability.measure(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["opamp_cm_peak_db"]) == pytest.approx(20 * math.log10(np.max(np.abs(eigen))), abs=0.01)
+    assert -20 < float(printed["opamp_cm_peak_db"]) < 0
+    assert "pm_opamp_cm_deg" not in printed
 
 
 def test_stability_without_a_table_fails(tmp_path):
     write_loop(tmp_path, "input", 3e6)
+    shutil.copy(POWERED, tmp_path / "run.log")
     with pytest.raises(waves.MeasureError):
+        stability.measure(tmp_path)
+
+
+def test_stability_of_a_fallen_back_run_fails(tmp_path):
+    for name, second in {"input": 3e6, "output": 1e6, "cmfb": 0.4e6, "opamp_cm": 2e6}.items():
+        write_loop(tmp_path, name, second)
+    shutil.copy(POWERED.with_name("ac_fallback.log"), tmp_path / "run.log")
+    with pytest.raises(waves.MeasureError, match="transient"):
         stability.measure(tmp_path)
 
 
@@ -51,7 +79,7 @@ def test_startup_takes_the_slower_ramp(tmp_path, slower, capsys):
     taus[slower] = 6e-6
     for ramp, (_, end) in startup.RAMPS.items():
         time = np.linspace(0, end + 100e-6, 200001)
-        vectors = {current: np.where(time < end, 0.0, 50e-6 * (1 - np.exp(-(time - end) / taus[ramp]))) for current in startup.CURRENTS}
+        vectors = {current: np.where(time < end, 0.0, 50e-6 * (1 - np.exp(-(time - end) / taus[ramp]))) for current in startup.WATCHED}
         write_table(tmp_path / f"startup_{ramp}.txt", "time", time, vectors)
     startup.measure(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
@@ -64,9 +92,9 @@ def test_startup_takes_the_slower_ramp(tmp_path, slower, capsys):
 def test_startup_with_a_dead_current_fails(tmp_path):
     time = np.linspace(0, 1.25e-3, 1001)
     for ramp in startup.RAMPS:
-        vectors = {current: np.ones_like(time) for current in startup.CURRENTS}
+        vectors = {current: np.ones_like(time) for current in startup.WATCHED}
         if ramp == "slow":
-            vectors["ms1"] = np.zeros_like(time)
+            vectors["replica_n"] = np.zeros_like(time)
         write_table(tmp_path / f"startup_{ramp}.txt", "time", time, vectors)
     with pytest.raises(waves.MeasureError):
         startup.measure(tmp_path)
@@ -137,6 +165,7 @@ def test_testpath_ratio(tmp_path, capsys):
     tone = np.sin(2 * math.pi * 100e3 * time)
     output = np.where(time < 45e-6, 0.050 * tone, 0.0) + np.where(time > 55e-6, 0.0515 * tone, 0.0)
     write_table(tmp_path / "testpath.txt", "time", time, {"v(outp)": 0.4 + output / 2, "v(outn)": 0.4 - output / 2})
+    shutil.copy(POWERED, tmp_path / "run.log")
     testpath.measure(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["ratio"]) == pytest.approx(1.03, abs=1e-4)
@@ -147,7 +176,7 @@ def test_cmrr_from_gain_and_tone(tmp_path, capsys):
     time = np.linspace(0, 12e-6, 12001)
     output = 50 * 50e-3 * 10 ** (-75 / 20) * np.sin(2 * math.pi * 1e6 * time + 1)
     write_table(tmp_path / "cmrr.txt", "time", time, {"v(outp)": 0.4 + output / 2, "v(outn)": 0.4 - output / 2})
-    (tmp_path / "run.log").write_text("out_offset_mv = -2.5e+00\ngdm_10k = 5.0e+01\ngdm_1m              =  5.000000e+01\ngcm_1m = 1.0e-2\n")
+    (tmp_path / "run.log").write_text(POWERED.read_text() + "out_offset_mv = -2.5e+00\ngdm_10k = 5.0e+01\ngdm_1m              =  5.000000e+01\ngcm_1m = 1.0e-2\n")
     cmrr.measure(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["cmrr_1m_db"]) == pytest.approx(75, abs=0.01)
@@ -166,9 +195,9 @@ def test_cmrr_without_the_ac_gain_fails(tmp_path):
 def test_startup_within_the_ramp_counts_zero(tmp_path, capsys):
     for ramp, (start, end) in startup.RAMPS.items():
         time = np.linspace(0, end + 100e-6, 200001)
-        vectors = {current: np.where(time < start, 0.0, 50e-6 * (1 - np.exp(-(time - start) / 50e-9))) for current in startup.CURRENTS}
+        vectors = {current: np.where(time < start, 0.0, 50e-6 * (1 - np.exp(-(time - start) / 50e-9))) for current in startup.WATCHED}
         write_table(tmp_path / f"startup_{ramp}.txt", "time", time, vectors)
     startup.measure(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["settle_us"]) == 0
-    assert float(printed["settle_ms1_fast_from_ramp_start_us"]) == pytest.approx(0.05 * math.log(20), rel=0.05)
+    assert float(printed["settle_replica_n_fast_from_ramp_start_us"]) == pytest.approx(0.05 * math.log(20), rel=0.05)

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Refuse a run whose operating point is not the powered-up one.
+
+ngspice falls back to a transient operating point when gmin and source stepping
+fail, and says so only in its log. Such a point can leave the probe's blocking
+capacitors uncharged or a loop latched, and an AC run from it still prints a gain.
+"""
+import re
+
+from measure import waves
+
+# ngspice 45 prints these when it takes the transient operating point
+FALLBACK = ("Transient op started", "Transient op finished", "Transient op failed")
+
+# windows around the powered-up state over the corners and crossings
+REPLICA_UA = (15.0, 200.0)
+OUT_CM_ERROR_MV = 50.0
+IN_CM_ERROR_MV = 25.0
+
+
+def logged(text, name):
+    """The last value that a run log prints under name."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise waves.MeasureError(f"the run log has no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise waves.MeasureError(f"the run log's {name} is {found[-1]!r}") from None
+
+
+def read_log(folder):
+    log = folder / "run.log"
+    if not log.exists():
+        raise waves.MeasureError(f"{log}: no run log")
+    return log.read_text(errors="replace")
+
+
+def check_powered(text):
+    """Raise unless the log shows a direct operating point in the powered-up state."""
+    for message in FALLBACK:
+        if message.lower() in text.lower():
+            raise waves.MeasureError(f"the operating point is a transient one (the log says '{message}')")
+    replicas = [logged(text, name) for name in ("replica_n_ua", "replica_p_ua")]
+    out_error, in_error = logged(text, "out_cm_error_mv"), logged(text, "in_cm_error_mv")
+    problems = [f"a replica carries {value:.3g} uA" for value in replicas if not REPLICA_UA[0] <= value <= REPLICA_UA[1]]
+    if not abs(out_error) <= OUT_CM_ERROR_MV:
+        problems.append(f"the output common mode is {out_error:.3g} mV off VCM")
+    if not abs(in_error) <= IN_CM_ERROR_MV:
+        problems.append(f"the input common mode is {in_error:.3g} mV off VCM")
+    if problems:
+        raise waves.MeasureError("not the powered-up state: " + ", ".join(problems))
+
+
+def measure(folder):
+    check_powered(read_log(folder))
+
+
+if __name__ == "__main__":
+    waves.main(measure)
