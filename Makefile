@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := cfia_bias cfia_input cfia_output cfia_cmfb cfia_testnet
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells check test signoff clean
+.PHONY: all cells check test signoff crossings clean
 
 all: cells seq
 	signoff sim signoff/coquia.toml system --corner tt
@@ -36,6 +36,41 @@ signoff: cells seq
 	exit $$status
 
 check: cells seq test signoff
+
+# Crossing corners, outside CI. Each step runs on, whatever fails, and records its
+# exit status; doc/crossings.md is then written from what the steps left. The
+# corner lists can be narrowed on the command line to try the target out.
+CROSSING_CORNERS ?= ss_1v32_cold,ss_1v32_hot,ff_1v08_cold,ff_1v08_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+VCM_CORNERS ?= ss_cold,ff_hot
+SAMPLE_CORNER ?= ss_cold
+SAMPLES ?= 30
+MARGIN_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+CROSSING_STEPS ?= corners vcm samples margins
+JOBS ?= 2
+CROSSINGS := signoff sim -j $(JOBS) crossings/crossings.toml
+
+crossing_args_corners = ac stability startup testpath noise --corner $(CROSSING_CORNERS)
+crossing_args_vcm = ac stability --corner $(VCM_CORNERS) --at vcm=0.35,0.5
+crossing_args_samples = cmrr thd --corner $(SAMPLE_CORNER) --samples $(SAMPLES)
+crossing_args_margins = margins --schematic --corner $(MARGIN_CORNERS)
+
+crossings: cells seq
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for step in $(CROSSING_STEPS); do \
+		case $$step in \
+		corners) args="$(crossing_args_corners)" ;; \
+		vcm) args="$(crossing_args_vcm)" ;; \
+		samples) args="$(crossing_args_samples)" ;; \
+		margins) args="$(crossing_args_margins)" ;; \
+		*) echo "unknown crossing step $$step" >&2; exit 1 ;; \
+		esac; \
+		echo "== $$step: $$args"; \
+		start=$$(date +%s); \
+		$(CROSSINGS) $$args --out build/crossings/$$step > build/crossings/$$step.log 2>&1; \
+		echo $$? > build/crossings/$$step.status; \
+		echo "$$step took $$(( $$(date +%s) - start )) s"; \
+	done
+	$(PYTHON) crossings/report.py build/crossings doc/crossings.md
 
 clean:
 	rm -rf build

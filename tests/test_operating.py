@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import noise, operating, saturation, thd, waves
+from measure import noise, operating, saturation, step, thd, waves
 from tables import write_table
 
 CASES = Path(__file__).parent / "cases"
@@ -139,3 +139,42 @@ def test_thd_without_the_common_mode_run_fails(tmp_path):
     shutil.copy(CASES / "ac_powered.log", tmp_path / "run.log")
     with pytest.raises(waves.MeasureError):
         thd.measure(tmp_path)
+
+
+def step_table(tmp_path, output):
+    time = np.linspace(0, 20e-6, 20001)
+    write_table(tmp_path / "step.txt", "time", time, {"v(outp)": 0.4 + output(time) / 2, "v(outn)": 0.4 - output(time) / 2})
+    shutil.copy(CASES / "ac_powered.log", tmp_path / "run.log")
+    return tmp_path
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_overshoot_of_a_second_order_response(tmp_path, capsys, sign):
+    zeta, natural = 0.5, 2 * np.pi * 5e6
+    damped = natural * np.sqrt(1 - zeta ** 2)
+
+    def output(time):
+        t = np.clip(time - 5e-6, 0, None)
+        shape = 1 - np.exp(-zeta * natural * t) * (np.cos(damped * t) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * t))
+        return sign * 0.05 * shape
+
+    step.measure(step_table(tmp_path, output))
+    figures = printed(capsys)
+    assert figures["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2)), abs=0.2)
+    assert figures["step_gain"] == pytest.approx(sign * 50, rel=1e-3)
+    assert 250 < figures["settle_1pct_ns"] < 305
+
+
+def test_step_of_a_single_pole_settles_without_overshoot(tmp_path, capsys):
+    tau = 100e-9
+    step.measure(step_table(tmp_path, lambda time: 0.05 * (1 - np.exp(-np.clip(time - 5e-6, 0, None) / tau))))
+    figures = printed(capsys)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["settle_1pct_ns"] == pytest.approx(tau * np.log(100) * 1e9, rel=0.02)
+
+
+def test_flat_or_unsettled_output_fails(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        step.measure(step_table(tmp_path, lambda time: 0 * time))
+    with pytest.raises(waves.MeasureError):
+        step.response(*(lambda t: (t, np.where(t > 5e-6, 0.05, 0.0) * (1 + 0.1 * np.sin(2e6 * t))))(np.linspace(0, 20e-6, 2001)))
