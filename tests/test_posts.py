@@ -32,7 +32,7 @@ def write_loop(folder, name, second, scale=1.0):
 
 
 def test_stability_gives_each_loop_its_margin(tmp_path, capsys):
-    seconds = {"input": 3e6, "output": 1e6, "cmfb": 0.4e6, "opamp_cm": 2e6}
+    seconds = {"input": 3e6, "output": 1e6, "cmfb": 0.4e6, "opamp_cm": 2e6, "cas": 0.7e6}
     expected = {}
     for name, second in seconds.items():
         frequency, eigen = write_loop(tmp_path, name, second)
@@ -42,12 +42,12 @@ def test_stability_gives_each_loop_its_margin(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     for name in seconds:
         assert float(printed[f"pm_{name}_deg"]) == pytest.approx(expected[name], abs=0.2)
-    assert float(printed["pm_input_deg"]) > float(printed["pm_opamp_cm_deg"]) > float(printed["pm_output_deg"]) > float(printed["pm_cmfb_deg"])
+    assert float(printed["pm_input_deg"]) > float(printed["pm_opamp_cm_deg"]) > float(printed["pm_output_deg"]) > float(printed["pm_cas_deg"]) > float(printed["pm_cmfb_deg"])
     assert float(printed["opamp_cm_peak_db"]) > 0
 
 
 def test_stability_prints_the_peak_of_a_loop_below_one(tmp_path, capsys):
-    for name, second in {"input": 3e6, "output": 1e6, "cmfb": 0.4e6}.items():
+    for name, second in {"input": 3e6, "output": 1e6, "cmfb": 0.4e6, "cas": 0.7e6}.items():
         write_loop(tmp_path, name, second)
     _, eigen = write_loop(tmp_path, "opamp_cm", 2e6, scale=2e-3)
     shutil.copy(POWERED, tmp_path / "run.log")
@@ -66,7 +66,7 @@ def test_stability_without_a_table_fails(tmp_path):
 
 
 def test_stability_of_a_fallen_back_run_fails(tmp_path):
-    for name, second in {"input": 3e6, "output": 1e6, "cmfb": 0.4e6, "opamp_cm": 2e6}.items():
+    for name, second in {"input": 3e6, "output": 1e6, "cmfb": 0.4e6, "opamp_cm": 2e6, "cas": 0.7e6}.items():
         write_loop(tmp_path, name, second)
     shutil.copy(POWERED.with_name("ac_fallback.log"), tmp_path / "run.log")
     with pytest.raises(waves.MeasureError, match="transient"):
