@@ -28,7 +28,7 @@ let replica_drain_mv = 1e3 * max(abs(v(xrig.xdut.xcore.xout.srp) - v(xrig.xdut.x
 print vg_cm out_cm replica_drain_mv
 
 * Saturation of every device that must be saturated, as "saturation DEVICE |Vds| vdss"
-* lines for measure.saturation. Diodes (bias M1 M4 M6 M8, output M22 M29, CMFB
+* lines for measure.saturation. Diodes (bias M1 M4 M6 M8, output M22 M29 MA3, CMFB
 * M44 M45 M47) are saturated by construction, and the start-up devices (bias M9 to
 * M11) are meant to sit off or in triode, so neither is listed. The input stage is
 * probed only at its labelled nets, because its devices are renumbered once it is
@@ -46,13 +46,13 @@ foreach name xm3 xm5
   let vdss = abs({$device}[vdss])
   echo "saturation xbias.$name $&vds $&vdss"
 end
-foreach name xm23 xm24 xm30 xm34 xm35 xm34b xm35b xm38 xm39
+foreach name xm23 xm24 xm30 xm34 xm35 xm34b xm35b xm38 xm39 xma1 xma2 xmat xmf xmfs
   set device = "@n.xrig.xdut.xcore.xout.{$name}.nsg13_lv_nmos"
   let vds = abs({$device}[vds])
   let vdss = abs({$device}[vdss])
   echo "saturation xout.$name $&vds $&vdss"
 end
-foreach name xm13 xm14 xm16 xm17 xm19 xm20 xm21 xm27 xm28 xm31 xm32 xm33 xm36 xm37
+foreach name xm13 xm14 xm16 xm17 xm19 xm20 xm21 xm27 xm28 xm31 xm32 xm33 xm36 xm37 xma4
   set device = "@n.xrig.xdut.xcore.xout.{$name}.nsg13_lv_pmos"
   let vds = abs({$device}[vds])
   let vdss = abs({$device}[vdss])

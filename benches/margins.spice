@@ -39,13 +39,13 @@ foreach name xm3 xm5
   let vdss = abs({$device}[vdss])
   echo "saturation xbias.$name $&vds $&vdss"
 end
-foreach name xm23 xm24 xm30 xm34 xm35 xm34b xm35b xm38 xm39
+foreach name xm23 xm24 xm30 xm34 xm35 xm34b xm35b xm38 xm39 xma1 xma2 xmat xmf xmfs
   set device = "@n.xrig.xdut.xcore.xout.{$name}.nsg13_lv_nmos"
   let vds = abs({$device}[vds])
   let vdss = abs({$device}[vdss])
   echo "saturation xout.$name $&vds $&vdss"
 end
-foreach name xm13 xm14 xm16 xm17 xm19 xm20 xm21 xm27 xm28 xm31 xm32 xm33 xm36 xm37
+foreach name xm13 xm14 xm16 xm17 xm19 xm20 xm21 xm27 xm28 xm31 xm32 xm33 xm36 xm37 xma4
   set device = "@n.xrig.xdut.xcore.xout.{$name}.nsg13_lv_pmos"
   let vds = abs({$device}[vds])
   let vdss = abs({$device}[vdss])
