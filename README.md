@@ -2,13 +2,16 @@
 
 Coquia is a current-feedback instrumentation amplifier hard macro for IHP SG13G2 (sg13_lv devices, 1.2 V supply). It amplifies the voltage between the two sensing electrodes of a tetrapolar bioimpedance probe by 50 V/V from 1 kHz to beyond 1.2 MHz and drives it differentially into 2 pF a side, with the output common mode at VCM (0.4 V). A test mode lets a production tester prove the analog path on the die: the pads are opened, and the tester's tone enters through on-chip 1:100 rppd dividers, or the inputs are shorted to read offset and noise.
 
-The input stage is a local current-feedback loop. A PMOS pair Mi with the degeneration resistor R1 between its sources is held at equal currents by a loop amplifier that drives the feedback pair Ms, so the input voltage appears across R1. Cascoded replicas of Ms copy the signal current I0 ± vin/R1 into the virtual grounds of a fully differential transresistance stage, whose R2 (26 units of the R1 resistor) sets the gain G = 2·(R2/R1)·T/(1+T). The design follows the local-feedback amplifier analysed in chapter 4 of E. E. Hernández Sanabria, "Design of an instrumentation amplifier in CMOS technology for the application of electrical bioimpedance spectroscopy" (master's thesis, Universidad Industrial de Santander, 2018), moved to a single 1.2 V supply.
+The input stage is a local current-feedback loop. A PMOS pair Mi with the degeneration resistor R1 between its sources is held at equal currents by a loop amplifier that drives the feedback pair Ms, so the input voltage appears across R1. Cascoded replicas of Ms copy the signal current I0 ± vin/R1 into the virtual grounds of a fully differential transresistance stage, whose R2 (26 units of the R1 resistor) sets the gain G = 2·(R2/R1)·T/(1+T).
+
+The replicas must see the same drain voltage as Ms, whose drains S1 and S2 follow the input common mode. R1 is therefore built from four R units around a midpoint RM, which sits at the common mode of S1 and S2, and a small loop in cfia_output (an NMOS pair, a PMOS mirror and a source follower) drives the replica cascodes' gates so that their common source follows RM. Without it, a common-mode tone at the signal's frequency modulates the copy ratio, and THD with a 50 mV tone was −42.5 dBc at ss_cold. The loop reads RM through one small gate, so it puts no load on INP and INN. The design follows the local-feedback amplifier analysed in chapter 4 of E. E. Hernández Sanabria, "Design of an instrumentation amplifier in CMOS technology for the application of electrical bioimpedance spectroscopy" (master's thesis, Universidad Industrial de Santander, 2018), moved to a single 1.2 V supply.
 
 ```
  INP_PAD ──[pad sw]──┬── INP ──┐                 O1,O2                  ┌──► OUTP
  INN_PAD ──[pad sw]──┼── INN ──┤ cfia_input ───────────► cfia_output ───┼──► OUTN
- TONE_P ──99R──TP──1R──VCM     │ Mi Md Ms R1 CN A        replicas, TIA, │
- TONE_N ──99R──TN──1R──VCM     │                         R2||C2 a side  │
+ TONE_P ──99R──TP──1R──VCM     │ Mi Md Ms R1 CN A  RM    replicas, TIA, │
+ TONE_N ──99R──TN──1R──VCM     │                ──────►  R2||C2 a side, │
+                               │                         cascode driver │
    TP,TN ──[tone sw]──► INP,INN                              ▲ CMC      │
    VCM ──[short sw]──► INP,INN                      cfia_cmfb ◄─────────┘
  TEST, TCK ──► cfia_seq ──► pad_req, tone_req, short_req ──► cfia_testnet (interlocked drivers)
