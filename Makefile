@@ -74,7 +74,7 @@ crossing_args_vcm = ac stability --corner $(VCM_CORNERS) --at vcm=0.35,0.5
 crossing_args_samples = cmrr thd --corner $(SAMPLE_CORNER) --samples $(SAMPLES)
 crossing_args_margins = margins --schematic --corner $(MARGIN_CORNERS)
 
-crossings: cells seq
+crossings: cells seq layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for step in $(CROSSING_STEPS); do \
 		case $$step in \
