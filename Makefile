@@ -38,8 +38,9 @@ signoff: cells seq
 check: cells seq test signoff
 
 # Crossing corners, outside CI. Each step runs on, whatever fails, and records its
-# exit status; doc/crossings.md is then written from what the steps left. The
-# corner lists can be narrowed on the command line to try the target out.
+# exit status; doc/crossings.md is then written from every step found in
+# build/crossings. CROSSING_STEPS reruns some steps alone, and the corner lists can
+# be narrowed on the command line to try the target out.
 CROSSING_CORNERS ?= ss_1v32_cold,ss_1v32_hot,ff_1v08_cold,ff_1v08_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 VCM_CORNERS ?= ss_cold,ff_hot
 SAMPLE_CORNER ?= ss_cold
@@ -55,7 +56,7 @@ crossing_args_samples = cmrr thd --corner $(SAMPLE_CORNER) --samples $(SAMPLES)
 crossing_args_margins = margins --schematic --corner $(MARGIN_CORNERS)
 
 crossings: cells seq
-	@rm -rf build/crossings && mkdir -p build/crossings
+	@mkdir -p build/crossings
 	@for step in $(CROSSING_STEPS); do \
 		case $$step in \
 		corners) args="$(crossing_args_corners)" ;; \
@@ -65,6 +66,8 @@ crossings: cells seq
 		*) echo "unknown crossing step $$step" >&2; exit 1 ;; \
 		esac; \
 		echo "== $$step: $$args"; \
+		rm -rf build/crossings/$$step build/crossings/$$step.log build/crossings/$$step.status; \
+		echo "$$args" > build/crossings/$$step.args; \
 		start=$$(date +%s); \
 		$(CROSSINGS) $$args --out build/crossings/$$step > build/crossings/$$step.log 2>&1; \
 		echo $$? > build/crossings/$$step.status; \

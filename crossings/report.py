@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-# step: what it runs, as the Makefile runs it
+# step: what make crossings runs in it by default
 STEPS = {
     "corners": "ac, stability, startup, testpath and noise at the eight crossing corners",
     "vcm": "ac and stability with VCM at 0.35 and 0.50 V, at ss_cold and ff_hot",
@@ -94,13 +94,16 @@ def value(text):
 def step_section(build, step):
     folder = build / step
     status_file, log_file = build / f"{step}.status", build / f"{step}.log"
-    lines = [f"## {step}", "", f"Runs {STEPS[step]}."]
+    lines = [f"## {step}", "", f"By default this step runs {STEPS[step]}."]
     if not status_file.exists() or not log_file.exists():
         return lines + ["", "This step was not run for this record.", ""]
     status = status_file.read_text().strip()
     log_text = log_file.read_text(errors="replace")
+    args_file = build / f"{step}.args"
+    ran = args_file.read_text().strip() if args_file.exists() else "unknown"
     kind = netlist(folder)
-    lines += [f"Netlist: {kind}. signoff sim exited with {status}.", ""]
+    lines += [f"This record ran `signoff sim crossings/crossings.toml {ran}` on the {kind} netlist, "
+              f"and signoff sim exited with {status}.", ""]
     printed = summaries(log_text)
 
     benches = sorted(path for path in (folder / "spec").glob("*") if path.is_dir())

@@ -45,3 +45,21 @@ The beta-multiplier starts on its own in these models: with the kick device remo
 **Operating point by transient fallback.** The stability bench at ff_cold and one CMRR sample (seed 27) failed gmin and source stepping, so ngspice took a transient operating point. With the 1 MΩ and 1 µF of the probe, that left the inputs at 0.165 V instead of 0.4 V, and the stability bench read an input loop gain of 10 instead of about 30. Raising the Newton iteration limit to 1000 (`itl1`) lets the direct solution converge in both cases.
 
 **Loop gain of unequal halves.** A differential probe that injects equal and opposite signals at both breaks of the input loop read a loop gain of 783 with −177° at 10 kHz (scratch, ss_cold), because the halves are not equal (D1 is a diode, D2 is not). The stability bench opens each break alone, solves the loop-gain matrix with the loading at the breaks, and takes the phase margin of the worst eigen-loop.
+
+## Electrode impedance
+
+The pad admittance has a negative real part, because D2 couples back onto the input through the gate-drain capacitance of Mi2. We checked that a high electrode resistance can't make the amplifier peak or ring. The ac bench and the step bench (a 1 mV differential step with a 10 ns edge) ran with the spreading resistance RSPREAD at 1, 10 and 100 kΩ a side, at the five locked corners on the schematic netlist: `signoff sim crossings/crossings.toml ac step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at rspread=1e3,1e4,1e5`.
+
+| RSPREAD | peaking_db, largest | overshoot_pct, largest | gain_10k (V/V) | bw_mhz |
+|---|---|---|---|---|
+| 1 kΩ | 0.00007 (ss_hot) | 0.013 (ff_hot) | 49.53 to 50.15 | 2.35 to 3.81 |
+| 10 kΩ | 0.00005 (ss_hot) | 0.015 (ss_cold) | 49.08 to 49.70 | 2.53 to 3.59 |
+| 100 kΩ | 0.0011 (ff_hot) | 0.010 (ss_cold) | 44.99 to 45.58 | 0.60 to 0.63 |
+
+The response neither peaks nor rings up to 100 kΩ. At 100 kΩ the gain at 10 kHz drops by 9% in the divider of the electrode against the 1 MΩ pad bias resistors, and the electrode with the pad and input capacitance puts a pole near 0.6 MHz. Both belong to the source, not to the amplifier. The step settles to 1% within 1.3 µs there, and within 0.37 µs at 10 kΩ and below.
+
+## Op-amp common-mode loop
+
+The stability bench opens the op-amp's first-stage common-mode loop at CMD (RDN and RDP averaging onto M34B and M35B) with every other loop closed. Its gain stays below 1 at every frequency, at most −17.6 dB near 15 MHz over the five locked corners (stability bench, schematic), because the CMFB loop holds the first stage's common mode as well. A loop that never reaches unity gain has no phase margin, so the bench prints opamp_cm_peak_db, and pm_opamp_cm_deg only where the gain reaches 1.
+
+With CMC held at AC ground by a 1 F capacitor (a trial at tt, not kept), the same break reads a gain of 7.3 at −180° at DC. Without the CMFB, the output common mode moves VG, the op-amp's tail and the first stage's common mode in a positive loop, as found earlier behind the CMFB. The CMFB must therefore be up whenever the op-amp is. At ss_cold with VCM at 0.50 V this inner loop makes the CMFB break itself read −180° at DC with a gain of 163 (the op-amp tail M31 keeps 26 mV of margin there), and the stability bench refuses to give a margin. The startup bench at the same point settles the output common mode at 0.498 V, so the closed circuit holds, but its margin is not shown by a single break.
