@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
-"""Refuse a run whose operating point is not the powered-up one.
-
-ngspice falls back to a transient operating point when gmin and source stepping
-fail, and says so only in its log. Such a point can leave the probe's blocking
-capacitors uncharged or a loop latched, and an AC run from it still prints a gain.
-"""
+"""Refuse a run whose operating point is not the powered-up one."""
 import re
 
 from measure import waves
 
-# ngspice 45 prints these when it takes the transient operating point
+# ngspice 45 falls back to a transient operating point when gmin and source stepping
+# fail, and says so only in its log. That point can leave the probe's blocking
+# capacitors uncharged or a loop latched, and an AC run from it still prints a gain.
 FALLBACK = ("Transient op started", "Transient op finished", "Transient op failed")
 
 # windows around the powered-up state over the corners and crossings

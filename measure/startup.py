@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Settling of the bias and input-stage currents and the output common mode after the
-startup bench's supply ramps."""
+"""Settling of the startup bench's currents and output common mode after its supply ramps."""
 import math
 
 from measure import waves
