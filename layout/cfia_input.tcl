@@ -74,16 +74,17 @@ proc mos {name gen x y w l gates stripes ring} {
     }
 }
 
-# join the row's points to their straps (nets with y) and tracks, then to the trunks
+# join the row's points to their straps (nets with y) and tracks, then to the trunks.
+# A net given two y values takes the first left of the axis and the second right of it.
 proc route {straps tracks} {
     global points trunk reach
     foreach point $points {
         lassign $point net kind x y0 y1 shift
         if {$kind eq "g"} {
-            set y [dict get $tracks $net]
+            set y [side [dict get $tracks $net] $x]
             rect m2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y + 0.2}]
         } else {
-            set y [dict get $straps $net]
+            set y [side [dict get $straps $net] $x]
             set from [expr {min(max($y, $y0), $y1)}]
             if {$kind eq "r"} {
                 pad m1 $x $from 0.24 0.6
@@ -99,21 +100,67 @@ proc route {straps tracks} {
         pad via2 $x $y 0.2 0.3
         lappend span($net,$y) $x
     }
+
+    # crossings at the axis
+    set crossed {}
+    foreach {net ys} [concat $straps $tracks] {
+        if {[llength $ys] == 2 && [lindex $ys 0] != [lindex $ys 1]} {
+            lassign $ys left right
+            lappend span($net,$left) -0.8
+            lappend span($net,$right) 0.8
+            dict lappend crossed $net $left $right
+            cross $net $left $right
+        }
+    }
+
     foreach key [array names span] {
         lassign [split $key ,] net y
         set xs $span($key)
-        if {[info exists trunk($net)]} { lappend xs {*}$trunk($net) }
-        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+        set ends {}
         if {[info exists trunk($net)]} {
             foreach xt $trunk($net) {
-                pad via3 $xt $y 0.8 0.3
-                lappend reach($net,$xt) $y
+                if {[far $crossed $net $y $xt]} continue
+                lappend ends $xt
             }
-        } elseif {$net in {VBN RM}} {
+        }
+        lappend xs {*}$ends
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+        foreach xt $ends {
+            pad via3 $xt $y 0.8 0.3
+            lappend reach($net,$xt) $y
+        }
+        if {![info exists trunk($net)] && $net in {VBN RM}} {
             tag $net m3 [expr {[tcl::mathfunc::min {*}$xs] + 0.1}] $y
         }
     }
     set points {}
+}
+
+# a trunk on the other side of the axis from a crossing pair's segment
+proc far {crossed net y x} {
+    if {![dict exists $crossed $net]} { return 0 }
+    set ys [dict get $crossed $net]
+    set i [lsearch -exact $ys $y]
+    if {$i < 0} { return 0 }
+    set pair [lrange $ys [expr {$i / 2 * 2}] [expr {$i / 2 * 2 + 1}]]
+    expr {[side $pair $x] != $y}
+}
+
+proc side {ys x} { lindex $ys [expr {[llength $ys] > 1 && $x > 0}] }
+
+# A pair swaps its two tracks at the axis. The "1" net steps over on Metal2 and
+# the "2" net on Metal4, in the same Z shape, so the pair stays a mirror image.
+proc cross {net left right} {
+    if {[string index $net end] in {1 P}} {
+        set layer m2; set via via2
+    } else {
+        set layer m4; set via via3
+    }
+    pad $via -0.8 $left 0.2 0.3
+    pad $via 0.8 $right 0.2 0.3
+    rect $layer -0.95 [expr {$left - 0.2}] 0.15 [expr {$left + 0.2}]
+    rect $layer -0.15 [expr {min($left, $right) - 0.2}] 0.15 [expr {max($left, $right) + 0.2}]
+    rect $layer -0.15 [expr {$right - 0.2}] 0.95 [expr {$right + 0.2}]
 }
 
 # evenly spaced tracks from y upward
@@ -125,11 +172,26 @@ proc tracks {y step nets} {
 
 proc repeat {n net} { lrepeat $n $net }
 
+# tracks for pairs that cross at the axis, "1" net below on the left
+proc swapped {d} {
+    set out {}
+    foreach {first second} [dict keys $d] {
+        set low [dict get $d $first]; set high [dict get $d $second]
+        dict set out $first [list $low $high]
+        dict set out $second [list $high $low]
+    }
+    return $out
+}
+
 # Ms1 Ms2 M5 M6: 11 fingers of 10u each, the replicas' unit, so one finger of each
 # device stands alone at a row end and the rest pair up around shared drains.
 # The second row is the first turned half round with 1 and 2 swapped.
+# Keep the A row below the D row. Magic puts the whole diffusion area of a net on
+# one of its fully tied dummies, picked by device order. In the other order S2's
+# lands on its Ms dummy (a 190 um2 junction to VDD) and S1's on a Mi dummy (no
+# junction), which costs 15 dB of CMRR.
 array set unit {A {G1 S1} B {G2 S2} C {O1 O1} D {O2 O2}}
-foreach {y left pairs right} {210 A ABBCDBADDC C 192 D DCCBACDAAB B} {
+foreach {y left pairs right} {192 A ABBCDBADDC C 210 D DCCBACDAAB B} {
     lassign $unit($left) gate drain
     set gates [list $drain $gate]
     set stripes [list $drain $drain VDD]
@@ -152,11 +214,21 @@ foreach {y left right} {172.0 1 2 152.0 2 1} {
         mos mi${n}_$side sg13_lv_pmos [expr {$side * 40.6}] $y 10 2 \
             [list S$n {*}[repeat 30 $in] S$n] [list S$n {*}[concat {*}[repeat 15 [list S$n D$n]]] S$n S$n] S$n
     }
-    route [tracks [expr {$y - 3}] 2 {D1 S1 S2 D2}] [tracks [expr {$y + 6.2}] 0.8 {INP S1 S2 INN}]
+    # in the lower row both pairs cross the axis, so each swaps tracks there
+    if {$left == 1} {
+        set straps [dict create D1 [expr {$y - 2}] D2 [expr {$y - 2}] S1 [expr {$y + 2}] S2 [expr {$y + 2}]]
+        set gates [dict create INP [expr {$y + 6.2}] INN [expr {$y + 6.2}] S1 [expr {$y + 7}] S2 [expr {$y + 7}]]
+    } else {
+        set straps [swapped [tracks [expr {$y - 3}] 2 {D1 D2 S1 S2}]]
+        set gates [swapped [tracks [expr {$y + 6.2}] 0.8 {INP INN S1 S2}]]
+    }
+    route $straps $gates
 }
 
-# R1: four rppd units, S1 side left, S2 side right, midpoint RM on top
-set y 137.0
+# R1: four rppd units, S1 side left, S2 side right, midpoint RM on top.
+# It keeps 7u above the Md gate tracks, whose top one is D2, so S1 and S2
+# couple into D1 and D2 nearly alike.
+set y 139.5
 put r1 rppd 0 $y w 2 l 7.45 nx 4 bar 0 guard 1
 foreach x {-3.72 -1.24 1.24 3.72} net {S1 S1 S2 S2} {
     lappend points [list RM s $x [expr {$y + 3.965}] [expr {$y + 3.965}] 0]
