@@ -32,7 +32,7 @@ The input stage is drawn by layout/cfia_input.tcl with the kit's Magic generator
 
 **C1 and C2 in units.** The Magic generator draws a cap_cmim of at most 30u a side, so each 65u by 65u capacitor is a 3 by 2 array of 26.54u units (4226 µm², 0.03% more area and 15 fF more perimeter capacitance).
 
-**Common-mode rejection of the drawn stage.** With the extracted stage in every bench, CMRR at 1 MHz read 65.6 dB on all 30 mismatch samples (cmrr bench, tt), against 82 dB on the schematic and a limit of 70 dB. The routing was not the cause. Removing every extracted capacitor left the common-mode gain nearly unchanged (0.028 against 0.023 at 1 MHz, nominal devices). Magic puts the whole diffusion area of a net (188.6 µm² and 1.63 mm of edge for S1 as for S2) on one of its fully tied dummies, chosen by device order. S2's landed on its dummy in the Ms row, which makes a large junction to VDD, while S1's landed on a Mi dummy, whose well is S1 itself. S carries the full common-mode tone, so this one-sided junction turned it into a difference at D. We now draw the Ms row that starts with Ms1 at y = 192 and the one that starts with M6 at y = 210, which puts both areas on Mi dummies. The two rows keep their finger order, so the matching is unchanged. Note that any change that reorders devices can move these areas again, so the `as=` values of the S1 and S2 dummies in the extracted netlist should be checked after each edit.
+**Common-mode rejection of the drawn stage.** With the extracted stage in every bench, CMRR at 1 MHz read 65.6 dB on all 30 mismatch samples (cmrr bench, tt), against 82 dB on the schematic and a limit of 70 dB. The routing was not the cause. Removing every extracted capacitor left the common-mode gain at 1 MHz nearly unchanged (0.028 without them, 0.023 with them, nominal devices). Magic puts the whole diffusion area of a net (188.6 µm² and 1.63 mm of edge for S1 as for S2) on one of its fully tied dummies, chosen by device order. S2's landed on its dummy in the Ms row, which makes a large junction to VDD, while S1's landed on a Mi dummy, whose well is S1 itself. S carries the full common-mode tone, so this one-sided junction turned it into a difference at D. We now draw the Ms row that starts with Ms1 at y = 192 and the one that starts with M6 at y = 210, which puts both areas on Mi dummies. The two rows keep their finger order, so the matching is unchanged. Note that any change that reorders devices can move these areas again, so the `as=` values of the S1 and S2 dummies in the extracted netlist should be checked after each edit.
 
 The routing of the Mi rows is a mirror image as well. In the upper row every net stays on its own half, so D1 and D2 share one track, and so do S1 and S2, INP and INN. In the lower row each pair crosses the axis, so the two nets swap tracks there, the "1" net stepping over on Metal2 and the "2" net on Metal4. R1 was raised by 2.5u, away from the D2 gate track of the Md row. The wiring capacitance into D (fF) is now balanced:
 
@@ -45,7 +45,7 @@ The routing of the Mi rows is a mirror image as well. In the upper row every net
 | INP, INN, S1, S2, RM into D1 and D2 | 82.4, 86.0 | 80.5, 81.0 |
 | INP-VSS, INN-VSS | 15.92, 27.45 | 17.12, 17.07 |
 
-CMRR at 1 MHz is now 104.1 dB with nominal devices (cmrr bench, tt, extracted). With mismatch it is set by the devices again, at 90.8 to 100.1 dB on the first samples.
+CMRR at 1 MHz is now 104.1 dB with nominal devices (cmrr bench, tt, extracted). On the 30 mismatch samples it reads 83.7 to 108.5 dB (worst at sample 19), so the device mismatch sets it again, as on the schematic.
 
 **Results.** DRC is clean, and LVS matches 23 devices and 10 ports. The drawn area is 47,541 µm², more than twice the 0.020 mm² of the budget, mostly for the two capacitors and the spacing between rows. The wider M3/M4 row still fits within the width that the capacitors set. The input_loop bench opens the loop at G1 and G2, drives the stage through the probe model with VBN from cfia_bias, and loads O1 and O2 with a replica and a tracking half-unit each, whose drains are held at 0.85 V through 100 Ω.
 
