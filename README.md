@@ -20,24 +20,26 @@ The replicas must see the same drain voltage as Ms, whose drains S1 and S2 follo
 
 ## Results
 
-Every figure below comes from the transistor netlist of the schematics (with estimated wire loads), not from a layout, and was made by `signoff run signoff/coquia.toml` on the benches named. Limits are the specification's.
+The figures below come from `signoff run signoff/coquia.toml` with the input stage as its extracted layout (capacitance only) and every other block as its schematic. The CMRR rows come from the cmrr bench on the final layout (30 samples at tt); the other rows from the whole run on the layout before its last routing change, which touched only the input stage's wiring balance. Limits are the specification's.
 
 | Row | Limit | Worst figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Differential gain at 10 kHz | 46 to 54 V/V | 49.28 V/V | ff_hot | ac | schematic |
-| −3 dB bandwidth | at least 1.2 MHz | 2.34 MHz | ss_cold | ac | schematic |
-| Input-referred noise at 100 kHz, switches included | at most 20 nV/√Hz | 14.7 nV/√Hz | ss_hot | noise | schematic |
-| CMRR at 1 MHz, 50 mV CM tone, worst of 30 mismatch samples | at least 70 dB | 77.6 dB | tt, sample 9 | cmrr | schematic |
-| CMRR at 1 MHz, stretch | at least 80 dB | 77.6 dB, missed | tt, sample 9 | cmrr | schematic |
-| THD, 6.36 mV peak at 100 kHz | at most −40 dBc | −64.1 dBc | ss_cold | thd | schematic |
-| Test-path gain × 100 over direct-path gain | 0.97 to 1.03 | 0.9993 | ff_hot | testpath | schematic |
-| Power in normal mode | at most 1.2 mW | 0.725 mW | tt | power | schematic |
-| Whole circuit from power-up, sequencer acting | 46 to 54 V/V | 49.71 V/V | tt | system | schematic |
-| The same at every corner | 46 to 54 V/V | 49.19 V/V | ff_hot | system | schematic |
-| Phase margin, input loop | at least 45° | 54.6° | ff_cold | stability | schematic |
-| Phase margin, output op-amp loop | at least 45° | 63.8° | ff_hot | stability | schematic |
-| Phase margin, CMFB loop | at least 45° | 75.3° | ff_hot | stability | schematic |
-| Settling after 1 µs and 1 ms supply ramps, bias and Ms currents | at most 50 µs | 0.024 µs after the ramp ends | ss_hot | startup | schematic |
+| Differential gain at 10 kHz | 46 to 54 V/V | 49.75 V/V | ss_hot | ac | input stage extracted |
+| −3 dB bandwidth | at least 1.2 MHz | 2.31 MHz | ss_cold | ac | input stage extracted |
+| Input-referred noise at 100 kHz, switches included | at most 20 nV/√Hz | 15.0 nV/√Hz | ss_hot | noise | input stage extracted |
+| CMRR at 1 MHz, 50 mV CM tone, worst of 30 mismatch samples | at least 70 dB | 83.7 dB | tt, sample 19 | cmrr | input stage extracted |
+| CMRR at 1 MHz, stretch | at least 80 dB | 83.7 dB | tt, sample 19 | cmrr | input stage extracted |
+| THD, 6.36 mV peak at 100 kHz | at most −40 dBc | −75.1 dBc | ss_cold | thd | input stage extracted |
+| Test-path gain × 100 over direct-path gain | 0.97 to 1.03 | 1.0007 | ss_cold | testpath | input stage extracted |
+| Power in normal mode | at most 1.2 mW | 0.939 mW | tt | power | input stage extracted |
+| Whole circuit from power-up, sequencer acting | 46 to 54 V/V | 49.92 V/V | tt | system | input stage extracted |
+| The same at every corner | 46 to 54 V/V | 49.71 V/V | ss_hot | system | input stage extracted |
+| Phase margin, input loop | at least 45° | 52.8° | ff_hot | stability | input stage extracted |
+| Phase margin, output op-amp loop | at least 45° | 66.9° | ff_hot | stability | input stage extracted |
+| Phase margin, CMFB loop | at least 45° | 78.3° | ss_hot | stability | input stage extracted |
+| Phase margin, cascode driver loop (project row) | at least 45° | 82.4° | ff_cold | stability | input stage extracted |
+| Settling after 1 µs and 1 ms supply ramps, bias, replicas and output CM | at most 50 µs | 0.72 µs after the ramp ends | ss_cold | startup | input stage extracted |
+| Phase margin of the drawn input stage alone (coquia_input) | at least 45° | 53.1° | ff_hot | input_loop | extracted |
 | Model bandwidth over transistor bandwidth | 0.9 to 1.1 | not built | | model | |
 | Sequencer bench, reset test, routing and slack | none failing | not built | | seqbench, flow | |
 
@@ -86,7 +88,9 @@ The project needs the `signoff` command, which judges every row of the specifica
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, synthesises the sequencer to kit cells and runs the system bench at tt, printing its results |
-| `make check` | what CI runs: builds everything from source, runs pytest on measure/ and the netlist writer, runs `signoff run signoff/coquia.toml` and prints signoff/pending |
+| `make check` | what CI runs: builds everything from source, runs pytest, runs `signoff run` on signoff/coquia.toml and signoff/coquia_input.toml and prints signoff/pending |
+| `make layout`, `make layout-png` | draws the input stage with Magic into build/layout and renders doc/cfia_input_layout.png |
+| `make crossings` | outside CI: the crossing corners, the electrode-bias cases and the mismatch samples at ss_cold, written to doc/crossings.md |
 
 `signoff sim signoff/coquia.toml BENCH --corner tt` runs one bench at one corner while designing.
 
