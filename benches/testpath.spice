@@ -10,10 +10,10 @@ vsupply supply 0 {vdd}
 vcm vcm_src 0 {vcm}
 bsignal tissue_p tissue_n v = '1m * sin(2 * pi * 100k * time) * (time < 40u)'
 vtissue tissue_n 0 dc 0
-vtone_p tone_p 0 dc {vcm} sin({vcm} 50m 100k 50u)
-vtone_n tone_n 0 dc {vcm} sin({vcm} -50m 100k 50u)
+vtone_p tone_p 0 dc {vcm} sin({vcm} 50m 100k 50.25u)
+vtone_n tone_n 0 dc {vcm} sin({vcm} -50m 100k 50.25u)
 vtest test 0 pwl(0 0 48u 0 48.005u {vdd})
-vtck tck 0 pulse(0 {vdd} 49u 2n 2n 0.5u 1u 3)
+vtck tck 0 pulse(0 {vdd} 49.1u 2n 2n 0.5u 1u 3)
 xrig supply tissue_p tissue_n tone_p tone_n test tck vcm_src outp outn rig
 
 .control

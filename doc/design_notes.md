@@ -99,6 +99,8 @@ The beta-multiplier starts on its own in these models: with the kick device remo
 
 **Operating point by transient fallback.** The stability bench at ff_cold and one CMRR sample (seed 27) failed gmin and source stepping, so ngspice took a transient operating point. With the 1 MΩ and 1 µF of the probe, that left the inputs at 0.165 V instead of 0.4 V, and the stability bench read an input loop gain of 10 instead of about 30. Raising the Newton iteration limit to 1000 (`itl1`) lets the direct solution converge in both cases.
 
+**Clock edge on a source breakpoint.** With the extracted input stage, the testpath bench at ss_cold stopped with 'timestep too small' on the supply node at exactly 50 µs, where a TCK rising edge fell on the tone source's start. Moving the tone's start to 50.25 µs alone did not help, and moving the TCK train to start at 49.1 µs, so that no edge meets a breakpoint of another source, cleared it (testpath bench, ss_cold, ss_hot and ff_cold, input stage extracted, ratio 1.0005 to 1.0007).
+
 **Loop gain of unequal halves.** A differential probe that injects equal and opposite signals at both breaks of the input loop read a loop gain of 783 with −177° at 10 kHz (scratch, ss_cold), because the halves are not equal (D1 is a diode, D2 is not). The stability bench opens each break alone, solves the loop-gain matrix with the loading at the breaks, and takes the phase margin of the worst eigen-loop.
 
 ## Electrode impedance
