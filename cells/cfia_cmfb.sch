@@ -94,12 +94,13 @@ T {twice M47, 20 uA at
 gm/ID 18 for a low knee} 740 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 340 0 0 {name=M46 l=2e-6 w=32e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one VBN unit, 10 uA} 380 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -80 0 0 {name=M43 l=1e-6 w=40e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -80 0 0 {name=M42 l=1e-6 w=40e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -80 0 0 {name=M43 l=0.5e-6 w=80e-6 ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -80 0 0 {name=M42 l=0.5e-6 w=80e-6 ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_wire.sym} 700 -180 0 0 {name=l6 sig_type=std_logic lab=CTAIL}
 C {lab_wire.sym} 400 20 0 0 {name=l7 sig_type=std_logic lab=AVG}
 T {matches M42} 450 -130 0 0 0.2 0.2 {}
-T {gm/ID 18 for loop gain} 800 -110 0 0 0.2 0.2 {}
+T {W/L 160: low Vsg leaves M41
+saturated at VCM 0.5 V, 1.08 V} 800 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 160 0 0 {name=M45 l=1e-6 w=4e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 160 0 0 {name=M44 l=1e-6 w=4e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {balances M44} 440 195 0 0 0.2 0.2 {}

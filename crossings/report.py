@@ -45,13 +45,23 @@ def figures(run):
 
 
 def netlist(step_folder):
-    """Schematic or extracted, from the netlists that signoff wrote for the step."""
-    kinds = {path.name.split(".")[1] for path in (step_folder / "netlists").glob("cfia_*.*.spice")}
-    if not kinds:
+    """Which blocks ran extracted, from the netlists that signoff wrote for the step:
+    NAME.schematic.spice is a schematic, and a netlist whose first line says that it
+    was extracted is the drawn block."""
+    files = sorted((step_folder / "netlists").glob("cfia_*.spice"))
+    if not files:
         return "unknown"
-    if kinds == {"schematic"}:
+    extracted = []
+    for path in files:
+        if path.name.endswith(".schematic.spice"):
+            continue
+        first = path.read_text(errors="replace").split("\n", 1)[0].lower()
+        if "extracted" not in first:
+            return "unknown"
+        extracted.append(path.name.split(".")[0])
+    if not extracted:
         return "schematic"
-    return "extracted (" + ", ".join(sorted(kinds - {"schematic"})) + ")"
+    return ", ".join(extracted) + " extracted, the rest schematic"
 
 
 def summaries(log_text):
@@ -102,7 +112,7 @@ def step_section(build, step):
     args_file = build / f"{step}.args"
     ran = args_file.read_text().strip() if args_file.exists() else "unknown"
     kind = netlist(folder)
-    lines += [f"This record ran `signoff sim crossings/crossings.toml {ran}` on the {kind} netlist, "
+    lines += [f"This record ran `signoff sim crossings/crossings.toml {ran}` (netlist: {kind}), "
               f"and signoff sim exited with {status}.", ""]
     printed = summaries(log_text)
 
@@ -132,7 +142,8 @@ def step_section(build, step):
 
     rows = [line for line in log_text.splitlines() if line.startswith("row ")]
     if rows:
-        lines += ["Rows against the specification's limits, as signoff sim judged them:", ""]
+        lines += ["Rows against the specification's limits, as signoff sim printed them. Its row lines "
+                  "say 'on the schematic' even where cfia_input ran extracted; the netlist that ran is the one named above.", ""]
         lines += [f"- {line[4:]}" for line in rows] + [""]
     return lines
 

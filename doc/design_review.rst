@@ -122,8 +122,8 @@ was, what the design does about it and which run shows it.
    * - 21
      - The op-amp's own first-stage common-mode loop (RDN and RDP onto CMD, driving M34B and M35B) is never opened.
      - moderate
-     - CMD and CMD_IN are ports of cfia_output and of the core, joined at the top level, so the stability bench opens that loop too.
-     - stability bench (pm_opamp_cm_deg) at every corner.
+     - CMD and CMD_IN are ports of cfia_output and of the core, joined at the top level, so the stability bench opens that loop too. Its gain stays below 1 at every frequency, because the CMFB loop holds the first stage's common mode as well, so the bench prints the loop's peak gain, and pm_opamp_cm_deg only where the gain reaches 1.
+     - stability bench (opamp_cm_peak_db) at every corner and at the crossings (doc/crossings.md).
    * - 22
      - Start-up is shown for the bias and Ms only.
      - moderate

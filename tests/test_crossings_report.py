@@ -30,3 +30,14 @@ def test_sample_without_a_summary_is_read_from_its_logs(tmp_path):
 def test_section_of_a_step_not_run(tmp_path):
     lines = report.step_section(tmp_path, "samples")
     assert "This step was not run for this record." in lines
+
+
+def test_netlist_names_the_extracted_block(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    (folder / "cfia_bias.schematic.spice").write_text("** sch_path: cells/cfia_bias.sch\n")
+    assert report.netlist(tmp_path) == "schematic"
+    (folder / "cfia_input.spice").write_text("* cfia_input, extracted by Magic\n.subckt cfia_input\n")
+    assert report.netlist(tmp_path) == "cfia_input extracted, the rest schematic"
+    (folder / "cfia_input.spice").write_text(".subckt cfia_input\n")
+    assert report.netlist(tmp_path) == "unknown"

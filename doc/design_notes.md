@@ -4,7 +4,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 ## Input stage (cfia_input)
 
-**A's tail in triode.** With Md at 18u/4u, D1 sat at 0.415 V and M3 took 0.27 V of Vgs, so the tail NMOS kept only 0.146 V and carried 81 µA instead of 100 µA (scratch, tt). Md is now 16u/4u and M3/M4 are 150u/1u at gm/ID 25, which gives the tail 0.21 V at tt and 0.175 V at ss_cold.
+**A's tail in triode.** With Md at 18u/4u, D1 sat at 0.415 V and M3 took 0.27 V of Vgs, so the tail NMOS kept only 0.146 V and carried 81 µA instead of 100 µA (scratch, tt). Md went to 16u/4u and M3/M4 to 150u/1u at gm/ID 25, which gave the tail 0.21 V at tt and 0.175 V at ss_cold. Both were resized again later (Md 23u/4u, M3/M4 600u/1u), for the reasons in "Mi's headroom under a common-mode tone at ff_hot" below.
 
 **Loop gain falls when hot.** With Md at 10u/4u and M3 at 50u, T at 10 kHz dropped to 11.4 at ff_hot, because Mi's output conductance roughly doubles with temperature while a high D1 left Mi only 0.17 V. Lowering D1 and raising the gm of M3/M4 brought T to 21.2 at ff_hot, 23.1 at tt and 85 °C and 24.7 at ss_hot (scratch, replica drains at S). That is under the design target of 25 on the block bench, but in the whole macro the stability bench reads T between 27.0 (ff_hot) and 33.5 (ff_cold), so the sizes are kept. Md at 6 µm length gave T = 22.9 at ff_hot and was not taken, because the 4 µm length comes from the flicker and loop-gain budget.
 
@@ -75,7 +75,7 @@ These come from `signoff run signoff/coquia_input.toml` on the extracted netlist
 
 **CMFB tail in triode.** M41 shared VBP at gm/ID 5.5 and had −5 mV at ss_cold and −49 mV at ss_hot. It now has a local diode (M46, one VBN unit, into M47 at 50u/1u), and M41 is 100u/1u at gm/ID 18, which leaves it 95 mV at ss_hot (ac bench operating point, schematic).
 
-**Current budget.** The output stage draws 371 µA at tt against 350 µA, because of the local tail bias and the two pull-ups. The macro is still at 0.725 mW (power bench, tt, schematic).
+**Current budget.** The output stage draws 371 µA at tt against 350 µA, because of the local tail bias and the two pull-ups. The macro was then at 0.725 mW (power bench, tt, schematic). The repairs of the review's rows 15 to 19 (wider bias mirrors, the CMFB tail's diode, the cascode driver) later took it to 0.939 mW (power bench, tt, input stage extracted), against the limit of 1.2 mW.
 
 ## Bias (cfia_bias)
 
@@ -119,4 +119,12 @@ The response neither peaks nor rings up to 100 kΩ. At 100 kΩ the gain at 10 kH
 
 The stability bench opens the op-amp's first-stage common-mode loop at CMD (RDN and RDP averaging onto M34B and M35B) with every other loop closed. Its gain stays below 1 at every frequency, at most −17.6 dB near 15 MHz over the five locked corners (stability bench, schematic), because the CMFB loop holds the first stage's common mode as well. A loop that never reaches unity gain has no phase margin, so the bench prints opamp_cm_peak_db, and pm_opamp_cm_deg only where the gain reaches 1.
 
-With CMC held at AC ground by a 1 F capacitor (a trial at tt, not kept), the same break reads a gain of 7.3 at −180° at DC. Without the CMFB, the output common mode moves VG, the op-amp's tail and the first stage's common mode in a positive loop, as found earlier behind the CMFB. The CMFB must therefore be up whenever the op-amp is. At ss_cold with VCM at 0.50 V this inner loop makes the CMFB break itself read −180° at DC with a gain of 163 (the op-amp tail M31 keeps 26 mV of margin there), and the stability bench refuses to give a margin. The startup bench at the same point settles the output common mode at 0.498 V, so the closed circuit holds, but its margin is not shown by a single break.
+With CMC held at AC ground by a 1 F capacitor (a trial at tt, not kept), the same break reads a gain of 7.3 at −180° at DC. Without the CMFB, the output common mode moves VG, the op-amp's tail and the first stage's common mode in a positive loop, as found earlier behind the CMFB. The CMFB must therefore be up whenever the op-amp is. A one-case trial of the crossing target on an earlier netlist of this work read the CMFB break at −180° at DC with a gain of 163 at ss_cold with VCM at 0.50 V, with the op-amp tail M31 at 26 mV of margin, and the stability bench refused to give a margin. The change that moved it was not traced. On the final netlist the same case reads pm_cmfb 75.7° on the schematic (`signoff sim crossings/crossings.toml stability --corner ss_cold --at vcm=0.5 --schematic`) and 75.7° with cfia_input extracted (make crossings, doc/crossings.md), with M31 at 42 mV, so the inner loop stays below unity there.
+
+## Crossings
+
+`make crossings JOBS=6` ran once on the final netlist (crossings/crossings.toml, cfia_input extracted, the rest schematic; the margins step on the schematic) and wrote doc/crossings.md. Every row it judges is met at every case: at the eight supply, temperature and passive crossings, gain 49.66 to 50.03 V/V, bandwidth at least 2.39 MHz, noise at most 15.17 nV/√Hz, pm_input at least 56.5° (ff_1v08_hot), pm_output at least 63.2° (ss_bcs_hot), pm_cmfb at least 70.5° (ss_bcs_hot) and startup at most 0.55 µs. With VCM at 0.35 and 0.50 V at ss_cold and ff_hot, pm_input is at least 52.9° (ff_hot, 0.50 V). On the 30 mismatch samples at ss_cold, CMRR at 1 MHz is at least 80.15 dB (sample 23, the stretch row met by 0.15 dB), THD at most −70.9 dBc (sample 24) and thd_cm_dbc at most −62.1 dBc (sample 17).
+
+**CMFB tail in triode at VCM 0.50 V.** A trial of the vcm step before the final netlist left M41 in cfia_cmfb 11.0 mV of margin at ss_cold with VCM at 0.50 V. The sensing pair M42/M43 at 40u/1u (W/L 40) needed so much Vsg at 4 µA that its source rose to within a few tens of millivolts of M41's knee once its gates sat at 0.50 V. The pair is now 80u/0.5u with eight fingers (W/L 160, the same gate area, so the same matching), which lowers its Vsg by about 45 mV: M41 keeps 55 mV in a scratch run of the block at that point, and the worst device there is no longer in the CMFB. pm_cmfb fell from 74.0° to 70.5° at ss_bcs_hot (stability bench, make crossings), which was not traced further; the wider pair's higher transconductance, which raises the CMFB loop's gain, is the likely cause. It is still far over the limit of 45°.
+
+**Saturation margin short of the design target at ss_cold with VCM 0.50 V.** On the final netlist the ac bench reads sat_margin_mv 36.6 mV there (make crossings, vcm step, cfia_input extracted): Ms1/Ms2 through their replicas M13/M16 at 36.6 mV, the op-amp tail M31 at 42.1 mV and M13/M16 as their own devices at 45.6 mV. All are saturated, but the design target of 50 mV is missed. The cause is the headroom between VDD and VCM, 0.58 V at 1.08 V: it must hold Mi's Vsg and Ms's knee in the input stage, and the op-amp pair's Vsg and its tail's knee in the output stage. At the other three vcm cases and at all eight crossings the worst margin is at least 69.2 mV (ss_bcs_hot, M31). Mending Ms would need a new input stage and a new layout, so the miss is kept here and is not a limit. The margins step reads at least 53.1 mV at the five locked corners (xin.xmt at ss_cold, schematic).
