@@ -20,7 +20,7 @@ The replicas must see the same drain voltage as Ms, whose drains S1 and S2 follo
 
 ## Results
 
-The figures below come from `signoff run signoff/coquia.toml` with the input stage as its extracted layout (capacitance only) and every other block as its schematic. The CMRR rows come from the cmrr bench on the final layout (30 samples at tt); the other rows from the whole run on the layout before its last routing change, which touched only the input stage's wiring balance. Limits are the specification's.
+The figures below come from one run of .ci/run on a clean clone (`signoff run signoff/coquia.toml` and `signoff run signoff/coquia_input.toml`), with the input stage as its extracted layout (capacitance only) and every other block as its schematic. Limits are the specification's.
 
 | Row | Limit | Worst figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -34,29 +34,30 @@ The figures below come from `signoff run signoff/coquia.toml` with the input sta
 | Power in normal mode | at most 1.2 mW | 0.939 mW | tt | power | input stage extracted |
 | Whole circuit from power-up, sequencer acting | 46 to 54 V/V | 49.92 V/V | tt | system | input stage extracted |
 | The same at every corner | 46 to 54 V/V | 49.71 V/V | ss_hot | system | input stage extracted |
-| Phase margin, input loop | at least 45° | 52.8° | ff_hot | stability | input stage extracted |
+| Phase margin, input loop | at least 45° | 52.9° | ff_hot | stability | input stage extracted |
 | Phase margin, output op-amp loop | at least 45° | 66.9° | ff_hot | stability | input stage extracted |
-| Phase margin, CMFB loop | at least 45° | 78.3° | ss_hot | stability | input stage extracted |
+| Phase margin, CMFB loop | at least 45° | 73.7° | ff_hot | stability | input stage extracted |
 | Phase margin, cascode driver loop (project row) | at least 45° | 82.4° | ff_cold | stability | input stage extracted |
-| Settling after 1 µs and 1 ms supply ramps, bias, replicas and output CM | at most 50 µs | 0.72 µs after the ramp ends | ss_cold | startup | input stage extracted |
+| Settling after 1 µs and 1 ms supply ramps, bias, replicas and output CM | at most 50 µs | 0.74 µs after the ramp ends | ss_cold | startup | input stage extracted |
 | Phase margin of the drawn input stage alone (coquia_input) | at least 45° | 53.1° | ff_hot | input_loop | extracted |
 | Model bandwidth over transistor bandwidth | 0.9 to 1.1 | not built | | model | |
 | Sequencer bench, reset test, routing and slack | none failing | not built | | seqbench, flow | |
 
-Beside the rows, the same runs print the figures that the design review asked for:
+Beside the rows, the same runs print the figures that the design review asked for (one, named in its bench column, comes from a step of `make crossings`):
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
-| Input loop gain T at 10 kHz, lowest | 27.0 | ff_hot | stability |
-| Ms headroom margin Vsd − 2·ID/gm, lowest | 152 mV | ss_hot | ac |
-| Virtual-ground common mode | 0.402 to 0.417 V | ss_cold to ff_hot | ac |
-| Replica drain against Ms drain, largest | 4.2 mV | ff_hot | ac |
-| Untrimmed input offset, 30 mismatch samples | 464 µV sigma, 1.11 mV largest | tt | cmrr |
+| Input loop gain T at 10 kHz, lowest | 31.9 | ss_cold | stability |
+| Saturation margin \|Vds\| − Vdsat over 39 devices (Ms through its replicas), lowest | 104 mV, xout.xm31 | ss_hot | ac |
+| The same over the input stage's own devices, on its schematic | 53.1 mV, xin.xmt | ss_cold | margins (make crossings, --schematic) |
+| Virtual-ground common mode | 0.386 to 0.400 V | ff_cold to ss_hot | ac |
+| Replica drain against Ms drain, largest | 17.1 mV | ff_hot | ac |
+| Untrimmed input offset, 30 mismatch samples | 477 µV standard deviation, 1.11 mV largest | tt | cmrr |
 | TONE reading over probe gain | 1.0005 to 1.0007 | every corner | system |
 | Smallest gap between a pad gate and a test gate | 0.64 ns | ff_cold | system |
-| Recovery of the probe tone after TEST falls, longest | 0.037 µs | ss_cold | system |
+| Recovery of the probe tone after TEST falls, longest | 0.028 µs | ss_cold | system |
 
-The whole table, with every corner, is written to build/signoff/coquia/spec/table.md by each run. What is not met or not built yet is listed in signoff/pending.
+The whole table, with every corner, is written to build/signoff/coquia/spec/table.md by each run. The crossings (supply, temperature and passive corners, the electrode bias at 0.35 and 0.50 V, and the mismatch samples at ss_cold) are run outside CI by `make crossings`, and doc/crossings.md records that run, in which every row is met. One design target, not a limit, is missed there: at ss_cold with VCM at 0.50 V the smallest saturation margin is 36.6 mV (Ms through its replicas) against the 50 mV aimed at; doc/design_notes.md (Crossings) gives its cause. What is not met or not built yet is listed in signoff/pending.
 
 ## Ports
 
