@@ -55,7 +55,8 @@ def netlist(step_folder):
     for path in files:
         if path.name.endswith(".schematic.spice"):
             continue
-        first = path.read_text(errors="replace").split("\n", 1)[0].lower()
+        with path.open(errors="replace") as netlist_file:
+            first = netlist_file.readline().lower()
         if "extracted" not in first:
             return "unknown"
         extracted.append(path.name.split(".")[0])
@@ -142,8 +143,11 @@ def step_section(build, step):
 
     rows = [line for line in log_text.splitlines() if line.startswith("row ")]
     if rows:
-        lines += ["Rows against the specification's limits, as signoff sim printed them. Its row lines "
-                  "say 'on the schematic' even where cfia_input ran extracted; the netlist that ran is the one named above.", ""]
+        lines.append("Rows against the specification's limits, as signoff sim printed them.")
+        if "extracted" in kind:
+            lines[-1] += (" Its row lines say 'on the schematic' even where a block ran extracted; "
+                          f"the netlist that ran is {kind}.")
+        lines.append("")
         lines += [f"- {line[4:]}" for line in rows] + [""]
     return lines
 

@@ -72,7 +72,7 @@ This record ran `signoff sim crossings/crossings.toml ac stability startup testp
 | testpath ss_bcs_cold | cfia_input extracted, the rest schematic | 1.001 | 49.83 |  |
 | testpath ss_bcs_hot | cfia_input extracted, the rest schematic | 1.001 | 49.7 |  |
 
-Rows against the specification's limits, as signoff sim printed them. Its row lines say 'on the schematic' even where cfia_input ran extracted; the netlist that ran is the one named above.
+Rows against the specification's limits, as signoff sim printed them. Its row lines say 'on the schematic' even where a block ran extracted; the netlist that ran is cfia_input extracted, the rest schematic.
 
 - gain, met on the schematic: 49.65671 V/V (at least 46, at most 54) at ff_1v08_hot; 8 values from 49.657 to 50.027
 - bandwidth, met on the schematic: 2.393604 MHz (at least 1.2) at ss_1v32_cold; 8 values from 2.3936 to 3.7652
@@ -106,7 +106,7 @@ This record ran `signoff sim crossings/crossings.toml ac stability --corner ss_c
 | stability ss_cold vcm=0.35 | cfia_input extracted, the rest schematic | 70.07 | 71.6 | 77.37 | -18.98 | 31.59 |  |
 | stability ss_cold vcm=0.5 | cfia_input extracted, the rest schematic | 70.24 | 70.83 | 75.66 | -19.32 | 31.76 |  |
 
-Rows against the specification's limits, as signoff sim printed them. Its row lines say 'on the schematic' even where cfia_input ran extracted; the netlist that ran is the one named above.
+Rows against the specification's limits, as signoff sim printed them. Its row lines say 'on the schematic' even where a block ran extracted; the netlist that ran is cfia_input extracted, the rest schematic.
 
 - gain, met on the schematic: 49.48601 V/V (at least 46, at most 54) at ff_hot vcm=0.35; 4 values from 49.486 to 50.09
 - bandwidth, met on the schematic: 2.296413 MHz (at least 1.2) at ss_cold vcm=0.5; 4 values from 2.2964 to 3.7667
@@ -189,7 +189,7 @@ This record ran `signoff sim crossings/crossings.toml cmrr thd --corner ss_cold 
 | thd ss_cold sample 29 | cfia_input extracted, the rest schematic | -75.48 | -69.15 |  |
 | thd ss_cold sample 30 | cfia_input extracted, the rest schematic | -74.69 | -67.41 |  |
 
-Rows against the specification's limits, as signoff sim printed them. Its row lines say 'on the schematic' even where cfia_input ran extracted; the netlist that ran is the one named above.
+Rows against the specification's limits, as signoff sim printed them. Its row lines say 'on the schematic' even where a block ran extracted; the netlist that ran is cfia_input extracted, the rest schematic.
 
 - cmrr, met on the schematic: 80.153 dB (at least 70) at ss_cold sample 23; 30 values from 80.153 to 98.385
 - cmrr_stretch, met on the schematic: 80.153 dB (at least 80) at ss_cold sample 23; 30 values from 80.153 to 98.385
