@@ -59,11 +59,11 @@ set wr_vecnames
 op
 
 * powered-up state
-let replica_n_ua = 1e6 * abs(@n.xcore.xout.xm13.nsg13_lv_pmos[ids])
-let replica_p_ua = 1e6 * abs(@n.xcore.xout.xm16.nsg13_lv_pmos[ids])
+let replica_n_vsg_mv = 1e3 * (v(vdd) - v(o2))
+let replica_p_vsg_mv = 1e3 * (v(vdd) - v(o1))
 let out_cm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
 let in_cm_error_mv = 1e3 * ((v(xcore.inp) + v(xcore.inn)) / 2 - v(vcm))
-print replica_n_ua replica_p_ua out_cm_error_mv in_cm_error_mv
+print replica_n_vsg_mv replica_p_vsg_mv out_cm_error_mv in_cm_error_mv
 
 alter @vbreak_i1[acmag] = 1
 ac dec 20 1k 1g

@@ -70,7 +70,7 @@ def vcm_points(text):
         if gain_vcm != vcm:
             raise waves.MeasureError(f"the gain line of VCM {vcm} names {gain_vcm}")
         fell_back = any(message.lower() in segment.lower() for message in operating.FALLBACK)
-        replicas = all(operating.REPLICA_UA[0] <= value <= operating.REPLICA_UA[1] for value in (replica_n, replica_p))
+        replicas = all(operating.REPLICA_VSG_MV[0] <= value <= operating.REPLICA_VSG_MV[1] for value in (replica_n, replica_p))
         powered = (not fell_back and replicas and abs(out_error) <= operating.OUT_CM_ERROR_MV
                    and abs(in_error) <= operating.IN_CM_ERROR_MV)
         points.append((vcm, gain_value, powered))

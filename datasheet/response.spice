@@ -21,11 +21,11 @@ set wr_vecnames
 op
 
 * powered-up state
-let replica_n_ua = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm13.nsg13_lv_pmos[ids])
-let replica_p_ua = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm16.nsg13_lv_pmos[ids])
+let replica_n_vsg_mv = 1e3 * (v(xrig.vdd) - v(xrig.xdut.o2))
+let replica_p_vsg_mv = 1e3 * (v(xrig.vdd) - v(xrig.xdut.o1))
 let out_cm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm_src))
 let in_cm_error_mv = 1e3 * ((v(xrig.xdut.xcore.inp) + v(xrig.xdut.xcore.inn)) / 2 - v(vcm_src))
-print replica_n_ua replica_p_ua out_cm_error_mv in_cm_error_mv
+print replica_n_vsg_mv replica_p_vsg_mv out_cm_error_mv in_cm_error_mv
 
 ac dec 40 100 100meg
 let gain = (v(outp) - v(outn)) / (v(tissue_p) - v(tissue_n))
@@ -48,8 +48,8 @@ foreach value 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0
   alter vtone_p dc = $value
   alter vtone_n dc = $value
   op
-  let point_n = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm13.nsg13_lv_pmos[ids])
-  let point_p = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm16.nsg13_lv_pmos[ids])
+  let point_n = 1e3 * (v(xrig.vdd) - v(xrig.xdut.o2))
+  let point_p = 1e3 * (v(xrig.vdd) - v(xrig.xdut.o1))
   let point_out = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm_src))
   let point_in = 1e3 * ((v(xrig.xdut.xcore.inp) + v(xrig.xdut.xcore.inn)) / 2 - v(vcm_src))
   echo "vcm_state $value $&point_n $&point_p $&point_out $&point_in"

@@ -26,11 +26,11 @@ set wr_vecnames
 op
 
 * powered-up state
-let replica_n_ua = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm13.nsg13_lv_pmos[ids])
-let replica_p_ua = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm16.nsg13_lv_pmos[ids])
+let replica_n_vsg_mv = 1e3 * (v(xrig.vdd) - v(xrig.xdut.o2))
+let replica_p_vsg_mv = 1e3 * (v(xrig.vdd) - v(xrig.xdut.o1))
 let out_cm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm_src))
 let in_cm_error_mv = 1e3 * ((v(xrig.xdut.xcore.inp) + v(xrig.xdut.xcore.inn)) / 2 - v(vcm_src))
-print replica_n_ua replica_p_ua out_cm_error_mv in_cm_error_mv
+print replica_n_vsg_mv replica_p_vsg_mv out_cm_error_mv in_cm_error_mv
 
 save v(supply) i(vsupply) v(xrig.vdd)
 save v(xrig.xdut.xcore.xtest.pad_gate_p) v(xrig.xdut.xcore.xtest.pad_gate_n)

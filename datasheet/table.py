@@ -4,7 +4,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from datasheet import results
+from datasheet import results, vcm
 from datasheet.plots import PSRR_SAMPLES, SAMPLES
 from datasheet.results import CORNERS, ResultError
 
@@ -137,19 +137,22 @@ def other_table(out):
     return lines
 
 
-def vcm_statement(out):
+def vcm_table(out):
+    """The VCM range of the gain, of saturation and of THD under the tone, with what bounds each end."""
     low = corner_values(out, "response", "response", "vcm_min_v")
     high = corner_values(out, "response", "response", "vcm_max_v")
     low_end = corner_values(out, "response", "response", "vcm_min_at_sweep_end")
     high_end = corner_values(out, "response", "response", "vcm_max_at_sweep_end")
     worst_low = max(low, key=low.get)
     worst_high = min(high, key=high.get)
-    text = (f"The gain at 10 kHz stays within 46 to 54 V/V at every corner for VCM from {number(low[worst_low], 3)} V "
-            f"(set by {worst_low}) to {number(high[worst_high], 3)} V (set by {worst_high}), on the 50 mV steps of the ds response sweep.")
+    lines = ["| Condition at every corner | Lowest VCM (V) | Highest VCM (V) | Run | Netlist |", "|---|---|---|---|---|",
+             f"| Gain at 10 kHz within 46 to 54 V/V | {low[worst_low]:.2f} ({worst_low}) | {high[worst_high]:.2f} ({worst_high}) "
+             f"| ds response, step response, 5 corners, VCM 0.05 to 0.85 V in 50 mV steps | {EXTRACTED} |"]
+    lines += vcm.rows(out)
     ends = [corner for corner in CORNERS if low_end[corner] or high_end[corner]]
     if ends:
-        text += f" At {', '.join(ends)} the range reaches an end of the sweep (0.05 to 0.85 V), so it may extend beyond it there."
-    return text
+        lines += ["", f"At {', '.join(ends)} the gain holds up to an end of the ds response sweep, so its own range may extend beyond it there."]
+    return lines
 
 
 def generated(out):
@@ -157,7 +160,9 @@ def generated(out):
     lines += corner_table(out)
     lines += ["", "### Mismatch, imbalance and amplitude", ""]
     lines += other_table(out)
-    lines += ["", vcm_statement(out), "", END]
+    lines += ["", "### VCM range", ""]
+    lines += vcm_table(out)
+    lines += ["", END]
     return "\n".join(lines)
 
 

@@ -6,10 +6,11 @@ DATASHEET_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 DATASHEET_JOBS ?= 2
 DATASHEET_OUT := build/datasheet
 DATASHEET_SWEEP := build/sweep/sweep.csv
-DATASHEET_NETLISTS := $(CELL_NETLISTS) build/seq/cfia_seq_routed.spice build/layout/cfia_input.gds netlist/coquia.spice \
+DATASHEET_NETLISTS := $(CELL_NETLISTS) build/seq/cfia_seq_routed.spice $(DRAWN:%=build/wells/%.spice) netlist/coquia.spice \
 	benches/netlists.spice benches/rig.spice benches/probe.spice
 DATASHEET_DECKS := datasheet/datasheet.toml datasheet/surroundings.spice datasheet/measure.py
-DATASHEET_STEPS := rows response corners samples psrr imbalance thd_tt thd_ss_cold
+DATASHEET_VCM := 0.30,0.35,0.40,0.45,0.50,0.55,0.60
+DATASHEET_STEPS := rows response corners samples psrr imbalance thd_tt thd_ss_cold vcm_thd vcm_margins
 
 datasheet_rows = signoff/coquia.toml ac noise testpath system stability startup --corner $(DATASHEET_CORNERS)
 datasheet_response = datasheet/datasheet.toml response --corner $(DATASHEET_CORNERS)
@@ -19,6 +20,8 @@ datasheet_psrr = datasheet/datasheet.toml psrr --corner tt --samples 5
 datasheet_imbalance = datasheet/datasheet.toml imbalance --corner tt
 datasheet_thd_tt = datasheet/datasheet.toml thd --corner tt --at amp=3m,10m,16m,20m,23m,27m
 datasheet_thd_ss_cold = datasheet/datasheet.toml thd --corner ss_cold --at amp=16m,20m,23m,27m
+datasheet_vcm_thd = datasheet/datasheet.toml thd --corner $(DATASHEET_CORNERS) --at vcm=$(DATASHEET_VCM)
+datasheet_vcm_margins = datasheet/datasheet.toml margins --corner $(DATASHEET_CORNERS) --at vcm=$(DATASHEET_VCM) --schematic
 
 .PHONY: datasheet datasheet-sweep
 
@@ -39,6 +42,8 @@ $(DATASHEET_OUT)/samples.done: $(DATASHEET_NETLISTS) $(DATASHEET_DECKS) datashee
 $(DATASHEET_OUT)/psrr.done: $(DATASHEET_NETLISTS) $(DATASHEET_DECKS) datasheet/psrr.spice
 $(DATASHEET_OUT)/imbalance.done: $(DATASHEET_NETLISTS) $(DATASHEET_DECKS) datasheet/imbalance.spice
 $(DATASHEET_OUT)/thd_tt.done $(DATASHEET_OUT)/thd_ss_cold.done: $(DATASHEET_NETLISTS) $(DATASHEET_DECKS) datasheet/thd.spice
+$(DATASHEET_OUT)/vcm_thd.done: $(DATASHEET_NETLISTS) $(DATASHEET_DECKS) datasheet/thd.spice
+$(DATASHEET_OUT)/vcm_margins.done: $(DATASHEET_NETLISTS) $(DATASHEET_DECKS) benches/margins.spice
 
 $(DATASHEET_OUT)/%.done:
 	@mkdir -p $(DATASHEET_OUT)

@@ -5,10 +5,14 @@ The plan of Coquia was reviewed before any design work by reviewers who had no p
 in it, working concrete cases by hand at the worst corner. A second reading of the
 revised plan added rows 13 and 14. Rows 15 to 27 come from a review of the first
 transistor-level netlist, which was read device by device and simulated at the
-corners and crossings. Rows 28 to 30 come from a review of the common-mode tracking
+corners and crossings. Rows 19a to 19c come from a review of the common-mode tracking
 loop of row 19, made by hand from the specification, the plan and a description of
-the change before it was built. Each row gives the failing case, how serious it
-was, what the design does about it and which run shows it.
+the change before it was built. Rows 28 on come from a reading of the signed-off
+design, with CI's own decks run on a scratch clone, and from a fresh reading of the
+plan's third revision (the drawn macro and the synchronous demodulator); they keep
+that review's numbers, and the demodulator's rows follow when it is built. Each row
+gives the failing case, how serious it was, what the design does about it and which
+run shows it.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +81,8 @@ was, what the design does about it and which run shows it.
    * - 12
      - Nominal devices are symmetric, so the model's CM path at ss or ff would be 30 dB optimistic.
      - moderate
-     - The model command runs the worst tt seed's AC CMRR at each corner and labels it so.
-     - model bench: the CMRR of sample 28 (tt's worst) in an AC run at each corner, named so in its log and parameter file.
+     - The model bench runs the cmrr bench's 30 mismatch seeds as AC runs at each corner and takes the worst, named in its log and parameter file (row 30).
+     - model bench (cmrr_db and cmrr_seed) at every corner.
    * - 13
      - After the supply ramp the input stage can rest with D1 = D2 = 0 V, A off, O1 and O2 near VDD and Ms off, leaving only leakage to start it, while the startup bench ran the bias alone.
      - serious
@@ -154,18 +158,48 @@ was, what the design does about it and which run shows it.
      - moderate
      - The ac bench also prints the largest gain over the 10 kHz gain. The design target is 1 dB.
      - ac bench (peaking_db) at every corner.
-   * - 28
+   * - 19a
      - The tracking loop's amplifier runs out of headroom at the top of the input common mode: at ss_cold with 0.45 V on the gates, MA1 keeps 0.09 to 0.12 V and MA4 none, so the loop clips and the fault of row 19 returns on the tone's crest.
      - moderate
      - MA3/MA4 are 80u/1u (low Vsg), MA1/MA2 2u/1u (a lower ATAIL), and the follower MF 10u/1u sets Z between the two limits. Every device of the loop keeps 83 mV or more at the five corners with VCM from 0.35 to 0.50 V.
      - ac bench operating point with VCM at 0.35, 0.45 and 0.50 V (doc/design_notes.md); the VCM crossings (doc/crossings.md).
-   * - 29
+   * - 19b
      - The new loop has no stability or headroom coverage, though every feedback amplifier's stability must be shown.
      - moderate
-     - CAS and CAS_IN are ports of cfia_output and of the core, joined at the top level, so the stability bench opens the loop. Its devices are in the ac bench's saturation margin.
-     - stability bench (pm_cas_deg) at every corner; ac bench (sat_margin_mv).
-   * - 30
+     - CAS and CAS_IN are ports of cfia_output and of the core, joined at the top level, so the stability bench opens the loop. Its devices are in the saturation margins of the schematic.
+     - stability bench (pm_cas_deg) at every corner; margins bench with --schematic (make crossings).
+   * - 19c
      - The loop corrects only the common mode. With 40u/0.5u cascodes, SRP − SRN swings about 3.8 times the input while S1 − S2 swings once, so the replicas copy about 1.2% low, over the 1% budget line.
      - minor
      - The cascodes are 120u/0.5u (gm/ID about 20), which the same hand estimate puts near 0.8%. The error is linear and is centred with the rest of the gain error.
      - ac bench (gain_10k) at every corner.
+   * - 28
+     - R1 sits behind about 59 Ω of strap and via that the capacitance-only extraction can't see. With Magic's resistance extraction of the drawn input stage the gain at 10 kHz is 47.72 V/V at tt and 47.50 V/V at ff_hot, against 49.95 V/V signed off.
+     - serious
+     - Kelvin heads on R1: the Mi sources and the Ms drains reach each head by straps of their own and meet only on it, so no strap carries R1's current between the two Mi sources. R2's units have R1's heads. The design notes give each strap's resistance at typical and high-end metal. With the wiring resistance in, the gain is 49.79 to 50.16 V/V over the five corners, inside the 48 to 52 V/V design target.
+     - ac bench (gain_10k) on the extracted blocks at every corner; make crossings, straps step (crossings/straps.toml, wiring resistance), recorded in doc/crossings.md.
+   * - 29
+     - THD with the 50 mV common-mode tone reaches −40.8 dBc at ff_hot with VCM 0.35 V and −48.2 dBc at ss_cold with VCM 0.50 V, where no THD runs, while the datasheet states a VCM range of 0.30 to 0.60 V from the gain alone.
+     - serious
+     - The thd bench joins the VCM step of the crossings. The datasheet states the VCM range over which every device stays saturated and the THD with the tone stays at −40 dBc or better at every corner, and the range for −50 dBc, each from its own run.
+     - the datasheet's VCM steps (vcm_thd and vcm_margins, doc/datasheet.md), run with cfia_input and cfia_cmfb extracted; make crossings, vcm step, which now runs thd too but has not yet been run on the netlist with all three blocks drawn.
+   * - 30
+     - The model's bandwidth row can't fail: the fit scales the poles so that the model's −3 dB point equals the transistors'. Its CMRR is a mismatch seed written into the bench by hand.
+     - serious
+     - The model's poles and gain come from block runs of the input stage's transconductance and the output stage's transresistance at the same corner, so the whole macro's bandwidth is a true comparison. The bench also prints the 1 MHz magnitude and phase of both. cmrr_db is the worst of the bench's own run of the 30 mismatch seeds at that corner.
+     - model bench (bw_ratio) at every corner; pytest case in which a pole 20% off moves bw_ratio out of 0.9 to 1.1.
+   * - 31
+     - CMRR hangs on a few femtofarads of imbalance on nets that carry the common-mode tone (10 fF from INP to ground takes it from 104 to 83 dB), in blocks that were still schematics, and the Mi wells on S1 and S2 (about 0.3 pF each) are in no netlist.
+     - serious
+     - cfia_output and cfia_cmfb are drawn with every tone-carrying net mirrored about the axis, and each drawn block's n-well capacitance is added per net to its extracted netlist (scripts/wells.py). The 30 CMRR samples run on the netlist with the three blocks extracted.
+     - cmrr bench (cmrr_1m_db, 30 samples) with cfia_input, cfia_output and cfia_cmfb extracted; pytest cases of scripts/wells.py.
+   * - 32
+     - The spectroscopy sweep drives 24.6 mV peak into the macro at 1 kHz, four times the THD row's input, and reports 0.2% impedance errors from a linear model where the transistors clip.
+     - moderate
+     - The sweep checks the tissue's peak input against the largest input for −40 dBc at the worst corner and refuses an excitation above it. Its excitation is lowered to fit.
+     - pytest case of the refusal; make sweep (doc/sweep.md).
+   * - 37
+     - An area-only well correction leaves out the well's edge, which in an ABBA group with one shared inner well differs by about 16 fF between the two devices. Copied heads alone leave straps in series with R1.
+     - moderate
+     - Every Mi piece has its own well with the same outline, and each well's capacitance is taken from its area and its perimeter. R1 has Kelvin heads, so no strap carries the gain current in series with R1.
+     - the CMRR and gain rows on the extracted netlist with the wells added; make crossings, straps step.

@@ -9,8 +9,10 @@ from measure import waves
 # capacitors uncharged or a loop latched, and an AC run from it still prints a gain.
 FALLBACK = ("Transient op started", "Transient op finished", "Transient op failed")
 
-# windows around the powered-up state over the corners and crossings
-REPLICA_UA = (15.0, 200.0)
+# Windows around the powered-up state over the corners and crossings. The replicas
+# are judged by their gate drive VDD - O, which reads 406 to 477 mV over the five
+# corners (ac bench), since the drawn output stage's devices can't be probed.
+REPLICA_VSG_MV = (300.0, 650.0)
 OUT_CM_ERROR_MV = 50.0
 IN_CM_ERROR_MV = 25.0
 
@@ -42,9 +44,10 @@ def check_powered(text, prefix="", inputs=True):
     for message in FALLBACK:
         if message.lower() in text.lower():
             raise waves.MeasureError(f"the operating point is a transient one (the log says '{message}')")
-    replicas = [logged(text, prefix + name) for name in ("replica_n_ua", "replica_p_ua")]
+    replicas = [logged(text, prefix + name) for name in ("replica_n_vsg_mv", "replica_p_vsg_mv")]
     out_error = logged(text, prefix + "out_cm_error_mv")
-    problems = [f"a replica carries {value:.3g} uA" for value in replicas if not REPLICA_UA[0] <= value <= REPLICA_UA[1]]
+    problems = [f"a replica's gate drive is {value:.3g} mV" for value in replicas
+                if not REPLICA_VSG_MV[0] <= value <= REPLICA_VSG_MV[1]]
     if not abs(out_error) <= OUT_CM_ERROR_MV:
         problems.append(f"the output common mode is {out_error:.3g} mV off VCM")
     if inputs:

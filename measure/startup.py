@@ -6,8 +6,8 @@ from measure import waves
 
 # each ramp: start and end (s)
 RAMPS = {"fast": (1e-6, 2e-6), "slow": (1e-6, 1.001e-3)}
-# the replicas stand for Ms1 and Ms2
-WATCHED = ("bias", "replica_n", "replica_p", "out_cm")
+# the replicas' gate drive stands for Ms1 and Ms2, the supply current for every block
+WATCHED = ("bias", "replica_n_vsg", "replica_p_vsg", "supply", "out_cm")
 TOLERANCE = 0.05
 HOLD = 10e-6
 

@@ -20,12 +20,13 @@ DECKS = ROOT / "model" / "decks"
 OSDI = ROOT / "build" / "model" / "coquia.osdi"
 KIT_OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
-# Worst of the 30 fixed-seed mismatch samples of the cmrr bench at tt, input stage
-# extracted and the sequencer routed: sample 28 at 85.6 dB. Its seed is run at every
-# corner, because nominal devices give no CMRR to speak of away from tt. The draws
-# follow the order of every device in the netlist, so a change to any block, the
-# sequencer's cells too, picks new samples and this seed must be found again.
-WORST_CMRR_SEED = 28
+# The cmrr bench's mismatch samples, which signoff seeds 1 to 30
+CMRR_SAMPLES = range(1, 31)
+
+# Powered-up windows, read from ports and labelled nets only because extraction
+# renumbers the drawn blocks' devices. The five corners give 406 to 477 mV on O1 and
+# 0.52 to 1.29 mA.
+SUPPLY_MA = (0.3, 2.0)
 
 NOISE_FREQUENCY = 100e3
 TIMEOUT_S = 900
@@ -59,6 +60,31 @@ def mismatch_header(text, seed):
     if not any(line.split()[2].endswith("_mismatch") for line in lines if line.lower().startswith(".lib") and len(line.split()) == 3):
         raise MeasureError("the header names no kit section with a mismatch variant")
     return "\n".join(lines)
+
+
+def check_powered(text, prefix="", inputs=True):
+    """The rig's powered-up check, and the supply current in its window.
+
+    The pad-driven macro prints its figures under the prefix pad_, and has no input
+    common mode of its own (inputs=False).
+    """
+    operating.check_powered(text, prefix, inputs)
+    supply = operating.logged(text, prefix + "supply_ma")
+    if not SUPPLY_MA[0] <= supply <= SUPPLY_MA[1]:
+        which = f" of the {prefix.rstrip('_')} macro" if prefix else ""
+        raise MeasureError(f"not the powered-up state{which}: the supply carries {supply:.4g} mA")
+
+
+def states(text):
+    """Log sections of each operating point, split at its first printed figure."""
+    parts = re.split(r"(?m)^(?=replica_n_vsg_mv\s*=)", text)
+    return parts[1:]
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators that it has waited for."""
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
 
 
 def spiceinit(folder):
@@ -147,11 +173,56 @@ def model_line(parameters):
 
 
 def run_model(folder, header, parameters, name):
-    deck = write_deck(folder, "model.spice", f"{name}.sp", HEADER=header, OSDI=OSDI, PARAMETERS=model_line(parameters))
+    deck = write_deck(folder, "model.spice", f"{name}.sp", HEADER=header, OSDI=OSDI, PARAMETERS=model_line(parameters),
+                      PREFIX=f"{name}_")
+    return simulate(folder, deck)
+
+
+def stages(folder, header, held):
+    """Transconductance and transresistance of the two stages, each on its own."""
+    state = (DECKS / "state.spice").read_text()
+    deck = write_deck(folder, "stages.spice", "stages.sp", HEADER=header, STATE=state, NODESET="nodeset_rig.spice",
+                      HELD=f"{held:.6f}")
     text = simulate(folder, deck)
-    for table in ("ac_dm.txt", "ac_cm.txt", "noise.txt"):
-        (folder / table).replace(folder / f"{name}_{table}")
-    return text
+    # the whole log too, because a fallback's message comes before its point's figures
+    check_powered(text)
+    found = states(text)
+    if len(found) != 2:
+        raise MeasureError(f"the stage runs printed {len(found)} operating points, not 2")
+    for text in found:
+        check_powered(text)
+    transresistance = waves.read_table(folder / "transresistance.txt")
+    transconductance = waves.read_table(folder / "transconductance.txt")
+    frequency = waves.column(transresistance, "frequency").real
+    if not np.allclose(frequency, waves.column(transconductance, "frequency").real):
+        raise MeasureError("the two stage runs have different sweeps")
+    return (frequency, waves.column(transconductance, "current") / waves.column(transconductance, "vpads"),
+            waves.column(transresistance, "vout"))
+
+
+def worst_cmrr(folder, header_text):
+    """CMRR at 1 MHz of each of the cmrr bench's mismatch samples, and the worst."""
+    state = (DECKS / "state.spice").read_text()
+    samples = {}
+    for seed in CMRR_SAMPLES:
+        header = folder / f"sample_{seed}_header.spice"
+        header.write_text(mismatch_header(header_text, seed))
+        deck = write_deck(folder, "cmrr.spice", f"cmrr_{seed}.sp", HEADER=header, STATE=state, NODESET="nodeset_rig.spice")
+        text = simulate(folder, deck)
+        check_powered(text)
+        differential, common = operating.logged(text, "gdm_1m"), operating.logged(text, "gcm_1m")
+        if not (differential > 0 and common > 0):
+            raise MeasureError(f"sample {seed} has a gain of zero at 1 MHz")
+        samples[seed] = 20 * math.log10(differential / common)
+    return worst_sample(samples), samples
+
+
+def worst_sample(samples):
+    """The sample of the lowest CMRR, as (seed, dB)."""
+    if not samples:
+        raise MeasureError("no CMRR samples")
+    seed = min(samples, key=samples.get)
+    return seed, samples[seed]
 
 
 def characterise(env):
@@ -161,96 +232,99 @@ def characterise(env):
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI} is missing: build it with 'make model'")
     spiceinit(folder)
+    started = cpu_seconds()
 
-    # block runs at this corner
+    # operating point
     write_deck(folder, "netlists.spice", "netlists.sp", NETLIST=env["SIGNOFF_NETLIST"])
-    state = (DECKS / "state.spice").read_text()
+    state = (DECKS / "state.spice").read_text() + (DECKS / "state_pads.spice").read_text()
     deck = write_deck(folder, "operating.spice", "operating.sp", HEADER=env["SIGNOFF_HEADER"], STATE=state)
     text = simulate(folder, deck)
-    operating.check_powered(text)
-    # the pad-driven macro, whose pads are held by sources
-    operating.check_powered(text, prefix="pad_", inputs=False)
+    check_powered(text)
+    check_powered(text, prefix="pad_", inputs=False)
+    held = operating.logged(text, "out_cm_v")
     nodeset, rig_nodeset = nodesets(folder / "operating.txt")
     (folder / "nodeset.spice").write_text(nodeset)
     (folder / "nodeset_rig.spice").write_text(rig_nodeset)
 
-    deck = write_deck(folder, "blocks.spice", "blocks.sp", HEADER=env["SIGNOFF_HEADER"], STATE=state, NODESET="nodeset.spice")
+    # whole macro through the probe: the comparison, noise and pads
+    deck = write_deck(folder, "blocks.spice", "blocks.sp", HEADER=env["SIGNOFF_HEADER"], STATE=state, NODESET="nodeset.spice",
+                      PREFIX="")
     text = simulate(folder, deck)
-    operating.check_powered(text)
-    # the pad-driven macro, whose pads are held by sources
-    operating.check_powered(text, prefix="pad_", inputs=False)
+    check_powered(text)
+    check_powered(text, prefix="pad_", inputs=False)
     transistor, frequency, dm, cm, noise = figures(folder)
 
-    # the worst tt mismatch sample at this corner
-    header = mismatch_header(Path(env["SIGNOFF_HEADER"]).read_text(), WORST_CMRR_SEED)
-    sample_header = folder / "sample_header.spice"
-    sample_header.write_text(header)
-    deck = write_deck(folder, "cmrr.spice", "cmrr.sp", HEADER=sample_header, NODESET="nodeset_rig.spice")
-    operating.check_powered(simulate(folder, deck))
-    sample_dm, sample_cm = waves.read_table(folder / "cmrr_dm.txt"), waves.read_table(folder / "cmrr_cm.txt")
-    transistor["cmrr_1m_db"] = fit.cmrr_db(waves.column(sample_dm, "frequency").real, waves.column(sample_dm, "vout"),
-                                           waves.column(sample_cm, "vout"))
+    # stages
+    stage_frequency, transconductance, transresistance = stages(folder, env["SIGNOFF_HEADER"], held)
+    if not np.allclose(stage_frequency, frequency):
+        raise MeasureError("the stage runs and the macro's run have different sweeps")
+    macro = waves.column(dm, "vout") / waves.column(dm, "vpads")
+    product = fit.gain_at(frequency, transconductance * transresistance) / fit.gain_at(frequency, macro)
+    if abs(product - 1) > 0.01:
+        raise MeasureError(f"the two stages give {product:.4f} times the macro's gain at 10 kHz, so they are not its stages")
+    gm, f_gm, q_gm = fit.fit_section(frequency, transconductance)
+    rt, f_rt, q_rt = fit.fit_section(frequency, transresistance)
+    if gm * rt < 0:
+        raise MeasureError("the stages' signs make an inverting macro")
 
-    # fit
-    response = waves.column(dm, "vout")
-    pads = waves.column(dm, "vpads")
-    macro_gain, macro_natural, macro_q = fit.fit_response(frequency, response / pads)
+    # mismatch samples
+    (cmrr_seed, cmrr), samples = worst_cmrr(folder, Path(env["SIGNOFF_HEADER"]).read_text())
+    transistor["cmrr_1m_db"] = cmrr
+
     white, corner_hz = fit.fit_noise(waves.column(noise, "frequency").real, waves.column(noise, "inoise_spectrum").real)
     capacitance = fit.pad_capacitances(frequency, waves.column(dm, "ipad_p"), waves.column(dm, "ipad_n"),
                                        waves.column(cm, "ipad_p"), waves.column(cm, "ipad_n"))
-    parameters = {"gain": macro_gain, "f_natural": macro_natural, "q_factor": macro_q, "cmrr_db": transistor["cmrr_1m_db"],
+    parameters = {"gm": abs(gm), "f_gm": f_gm, "q_gm": q_gm, "rt": abs(rt), "f_rt": f_rt, "q_rt": q_rt, "cmrr_db": cmrr,
                   "vn_white": white, "f_corner": corner_hz, **capacitance,
                   "out_cm_offset": operating.logged(text, "out_cm_offset_mv") * 1e-3,
                   "idd": operating.logged(text, "supply_ma") * 1e-3}
 
-    # The pad voltages of the model's own run give the probe as the model loads it,
-    # so the poles are fitted again to the response through the probe over that.
-    run_model(folder, env["SIGNOFF_HEADER"], parameters, "model_first")
-    first = waves.read_table(folder / "model_first_ac_dm.txt")
-    probe = waves.column(first, "vpads")
-    if not np.allclose(waves.column(first, "frequency").real, frequency):
-        raise MeasureError("the model's sweep differs from the transistors'")
-    parameters["gain"], parameters["f_natural"], parameters["q_factor"] = fit.fit_response(frequency, response / probe)
-
-    text = run_model(folder, env["SIGNOFF_HEADER"], parameters, "model")
+    # model in the same surroundings
+    run_model(folder, env["SIGNOFF_HEADER"], parameters, "model")
     model, model_frequency, model_dm, model_cm, _ = figures(folder, "model_")
+    if not np.allclose(model_frequency, frequency):
+        raise MeasureError("the model's sweep differs from the transistors'")
     model["cmrr_1m_db"] = fit.cmrr_db(model_frequency, waves.column(model_dm, "vout"), waves.column(model_cm, "vout"))
     returned = fit.pad_capacitances(model_frequency, waves.column(model_dm, "ipad_p"), waves.column(model_dm, "ipad_n"),
                                     waves.column(model_cm, "ipad_p"), waves.column(model_cm, "ipad_n"))
     for name, value in returned.items():
         if not math.isclose(value, capacitance[name], rel_tol=1e-3):
             raise MeasureError(f"the model gives {name} = {value:.4g} F against its parameter {capacitance[name]:.4g} F")
+    comparison = fit.compare(frequency, waves.column(model_dm, "vout"), waves.column(dm, "vout"))
 
-    cmrr_source = (f"cmrr_db is that of tt mismatch sample {WORST_CMRR_SEED} (seed {WORST_CMRR_SEED}, the worst tt sample "
-                   f"of the cmrr bench) run at corner {corner}, from an AC run at 1 MHz")
+    cmrr_source = (f"cmrr_db is the worst of the cmrr bench's mismatch samples {CMRR_SAMPLES[0]} to {CMRR_SAMPLES[-1]} "
+                   f"at {corner}: sample {cmrr_seed}, {cmrr:.2f} dB, from an AC run at 1 MHz")
     record = {
         "corner": corner,
-        "netlist": "transistors, cfia_input extracted",
+        "netlist": "transistors as signoff hands them to the bench",
         "parameters": parameters,
         "cmrr_source": cmrr_source,
-        "macro_response": {"gain": macro_gain, "f_natural": macro_natural, "q_factor": macro_q},
+        "cmrr_samples_db": samples,
+        "cmrr_seed": cmrr_seed,
         "transistors": transistor,
         "model": model,
+        "comparison": comparison,
+        "cpu_s": cpu_seconds() - started,
     }
     (folder / "coquia_params.json").write_text(json.dumps(record, indent=2) + "\n")
     print(cmrr_source)
     print(f"fitted at {corner}: " + model_line(parameters))
-    print(f"macro's own response (pads to outputs): gain {macro_gain:.4g}, f_natural {macro_natural / 1e6:.4g} MHz, "
-          f"q_factor {macro_q:.3f}, bandwidth {fit.second_order_bandwidth(macro_natural, macro_q) / 1e6:.4g} MHz")
     print(f"parameters written to {folder / 'coquia_params.json'}")
     return record
 
 
 def bench():
+    started = time.monotonic()
     record = characterise(environment())
-    transistor, model, parameters = record["transistors"], record["model"], record["parameters"]
-    waves.report(bw_ratio=model["bw_mhz"] / transistor["bw_mhz"],
+    transistor, model, parameters, comparison = record["transistors"], record["model"], record["parameters"], record["comparison"]
+    waves.report(**comparison,
                  model_gain_10k=model["gain_10k"], gain_10k=transistor["gain_10k"],
                  model_vn_100k=model["vn_100k"], vn_100k=transistor["vn_100k"],
-                 model_cmrr_1m_db=model["cmrr_1m_db"], cmrr_1m_db=transistor["cmrr_1m_db"],
-                 model_bw_mhz=model["bw_mhz"], bw_mhz=transistor["bw_mhz"],
-                 f_natural_mhz=parameters["f_natural"] / 1e6, q_factor=parameters["q_factor"],
-                 vn_white_nv=parameters["vn_white"] * 1e9, f_corner_khz=parameters["f_corner"] / 1e3)
+                 model_cmrr_1m_db=model["cmrr_1m_db"], cmrr_1m_db=transistor["cmrr_1m_db"], cmrr_seed=record["cmrr_seed"],
+                 gm_ms=parameters["gm"] * 1e3, f_gm_mhz=parameters["f_gm"] / 1e6, q_gm=parameters["q_gm"],
+                 rt_kohm=parameters["rt"] / 1e3, f_rt_mhz=parameters["f_rt"] / 1e6, q_rt=parameters["q_rt"],
+                 vn_white_nv=parameters["vn_white"] * 1e9, f_corner_khz=parameters["f_corner"] / 1e3,
+                 cpu_s=record["cpu_s"], wall_s=time.monotonic() - started)
 
 
 def main():

@@ -11,23 +11,15 @@ CMRR_FREQUENCY = 1e6
 PAD_FREQUENCY = 1e6
 NOISE_BAND = (1e3, 1e6)
 
-# The fit weighs the response near its -3 dB point this much more than elsewhere,
-# over a Gaussian in ln f of this width.
-CORNER_WEIGHT = 5.0
-CORNER_WIDTH = 0.3
+# The sections are fitted up to the top of the spectroscopy sweep, where two poles
+# each still follow the transistors.
+FIT_TOP = 10e6
+COMPARE_FREQUENCIES = (1e6, 10e6)
 
 
 def second_order(frequency, gain, f_natural, q_factor):
     s = 1j * np.asarray(frequency, dtype=float) / f_natural
     return gain / (1 + s / q_factor + s * s)
-
-
-def second_order_bandwidth(f_natural, q_factor):
-    """-3 dB frequency of two poles, against the gain at DC."""
-    b = 1 / q_factor ** 2 - 2
-    # (1 - x)^2 + x / q^2 = 2 with x = (f / f_natural)^2
-    x = (-b + math.sqrt(b * b + 4)) / 2
-    return f_natural * math.sqrt(x)
 
 
 def _checked(frequency, response):
@@ -46,6 +38,15 @@ def gain_at(frequency, response, wanted=GAIN_FREQUENCY):
     return abs(at_frequency(frequency, response, wanted))
 
 
+def phase_at(frequency, response, wanted):
+    """Phase (deg) at one frequency, unwrapped from the start of the sweep."""
+    frequency, response = _checked(frequency, response)
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    if not frequency[0] <= wanted <= frequency[-1]:
+        raise MeasureError(f"{wanted:g} Hz lies outside the sweep")
+    return float(np.interp(math.log(wanted), np.log(frequency), phase))
+
+
 def bandwidth(frequency, response):
     """First frequency where the gain falls below that at 10 kHz over sqrt 2 (log scales)."""
     frequency, response = _checked(frequency, response)
@@ -62,34 +63,53 @@ def bandwidth(frequency, response):
     return math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
 
 
-def fit_response(frequency, response):
-    """Gain, natural frequency (Hz) and Q of the two poles of a differential response,
-    with the gain at 10 kHz and the -3 dB point both exact."""
+def fit_section(frequency, response, top=FIT_TOP):
+    """Signed low-frequency value, natural frequency (Hz) and Q of one stage's response.
+
+    Magnitude and phase are fitted alike from 10 kHz to top, evenly in log f, and
+    nothing is pinned to the -3 dB point.
+    """
     frequency, response = _checked(frequency, response)
     low = at_frequency(frequency, response, GAIN_FREQUENCY)
-    if abs(math.degrees(np.angle(low))) > 30:
-        raise MeasureError(f"the response has {math.degrees(np.angle(low)):.0f} deg at 10 kHz, so its sign is wrong")
-    corner = bandwidth(frequency, response)
-    used = (frequency >= GAIN_FREQUENCY) & (frequency <= 3 * corner)
-    if np.count_nonzero(used) < 6:
-        raise MeasureError("too few points between 10 kHz and three times the -3 dB point")
-    f, h = frequency[used], response[used]
-    weight = 1 + CORNER_WEIGHT * np.exp(-np.log(f / corner) ** 2 / (2 * CORNER_WIDTH ** 2))
+    angle = math.degrees(np.angle(low))
+    if abs(angle) <= 30:
+        sign = 1.0
+    elif abs(angle) >= 150:
+        sign = -1.0
+    else:
+        raise MeasureError(f"the response has {angle:.0f} deg at 10 kHz, neither in phase nor inverted")
+    used = (frequency >= GAIN_FREQUENCY) & (frequency <= top * (1 + 1e-9))
+    if np.count_nonzero(used) < 8 or frequency[-1] < top * 0.999:
+        raise MeasureError(f"the response does not cover 10 kHz to {top:g} Hz")
+    f, h = frequency[used], sign * response[used]
     phase = np.unwrap(np.angle(h))
 
     def residual(x):
-        model = second_order(f, abs(low), math.exp(x[0]), math.exp(x[1]))
-        return np.concatenate([weight * np.log(np.abs(model) / np.abs(h)), weight * (np.unwrap(np.angle(model)) - phase)])
+        model = second_order(f, math.exp(x[0]), math.exp(x[1]), math.exp(x[2]))
+        return np.concatenate([np.log(np.abs(model) / np.abs(h)), np.unwrap(np.angle(model)) - phase])
 
-    start = [math.log(corner), math.log(0.6)]
-    bounds = ([math.log(corner / 10), math.log(0.1)], [math.log(corner * 10), math.log(5.0)])
+    start = [math.log(abs(low)), math.log(top), math.log(0.5)]
+    bounds = ([math.log(abs(low) / 2), math.log(GAIN_FREQUENCY), math.log(0.05)],
+              [math.log(abs(low) * 2), math.log(1e3 * top), math.log(5.0)])
     result = least_squares(residual, start, bounds=bounds)
     if not result.success:
         raise MeasureError(f"the pole fit did not converge ({result.message})")
-    q_factor = math.exp(result.x[1])
-    f_natural = math.exp(result.x[0]) * corner / second_order_bandwidth(math.exp(result.x[0]), q_factor)
-    gain = abs(low) / abs(second_order(GAIN_FREQUENCY, 1.0, f_natural, q_factor))
-    return gain, f_natural, q_factor
+    return sign * math.exp(result.x[0]), math.exp(result.x[1]), math.exp(result.x[2])
+
+
+def compare(frequency, model, transistors):
+    """Bandwidth ratio, and the gain and phase of both and the model's error at 1 MHz and 10 MHz."""
+    found = {"bw_ratio": bandwidth(frequency, model) / bandwidth(frequency, transistors),
+             "model_bw_mhz": bandwidth(frequency, model) / 1e6, "bw_mhz": bandwidth(frequency, transistors) / 1e6}
+    for wanted in COMPARE_FREQUENCIES:
+        name = f"{wanted / 1e6:g}m"
+        found[f"model_gain_{name}"] = gain_at(frequency, model, wanted)
+        found[f"gain_{name}"] = gain_at(frequency, transistors, wanted)
+        found[f"model_phase_{name}_deg"] = phase_at(frequency, model, wanted)
+        found[f"phase_{name}_deg"] = phase_at(frequency, transistors, wanted)
+        found[f"gain_error_{name}_pct"] = 100 * (found[f"model_gain_{name}"] / found[f"gain_{name}"] - 1)
+        found[f"phase_error_{name}_deg"] = found[f"model_phase_{name}_deg"] - found[f"phase_{name}_deg"]
+    return found
 
 
 def noise_density(frequency, white, corner):

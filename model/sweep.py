@@ -8,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import operating
 from measure.waves import MeasureError
 from model import bench, tissue
 
@@ -92,6 +91,10 @@ def write_csv(path, table):
 def sweep():
     env = bench.environment()
     folder = Path(env["SIGNOFF_DIR"])
+    largest, label = tissue.worst_largest_input()
+    peak = tissue.peak_input(FREQUENCIES)
+    tissue.check_level(peak, largest, label)
+    print(f"peak input {peak * 1e3:.2f} mV against the largest input for -40 dBc THD, {largest * 1e3:.2f} mV (ds thd, {label})")
     record = bench.characterise(env)
     parameters = record["parameters"]
     excitation = f"{tissue.EXCITATION_A:.6g}"
@@ -101,9 +104,10 @@ def sweep():
     model_rows = rows(outputs(bench.simulate(folder, deck), FREQUENCIES), FREQUENCIES, "model")
 
     deck = bench.write_deck(folder, "sweep_transistors.spice", "sweep_transistors.sp", HEADER=env["SIGNOFF_HEADER"],
-                            NODESET="nodeset_rig.spice", EXCITATION=excitation, POINTS=point_lines(TRANSISTOR_FREQUENCIES))
+                            NODESET="nodeset_rig.spice", EXCITATION=excitation, POINTS=point_lines(TRANSISTOR_FREQUENCIES),
+                            STATE=(bench.DECKS / "state.spice").read_text())
     text = bench.simulate(folder, deck)
-    operating.check_powered(text)
+    bench.check_powered(text)
     transistor_rows = rows(outputs(text, TRANSISTOR_FREQUENCIES), TRANSISTOR_FREQUENCIES, "extracted")
 
     table = model_rows + transistor_rows

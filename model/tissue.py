@@ -2,16 +2,27 @@
 import cmath
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from measure.waves import MeasureError
 
 # Tetrapolar probe: V = rho * I / (2 pi r), from the thesis "Design of an
 # instrumentation amplifier in CMOS technology for the application of electrical
 # bioimpedance spectroscopy", section 4.1.1 (Analysis of the input stage, noise and
-# dynamic ranges), equation 61, with its electrode spacing and excitation.
+# dynamic ranges), equation 61, with its electrode spacing.
 SPACING_M = 1.5e-3
-EXCITATION_A = 10e-6
 GEOMETRY_PER_M = 1 / (2 * math.pi * SPACING_M)
+
+# The thesis's own 10 uA puts 24.6 mV peak on the inputs at 1 kHz on healthy tissue,
+# where the transistors are past -28 dBc. Half of it keeps the peak under the largest
+# input for -40 dBc.
+EXCITATION_A = 5e-6
+
+# The largest input for -40 dBc THD is read from the datasheet's generated table,
+# the ds thd runs at each corner that it lists, with and without a common-mode tone.
+DATASHEET = Path(__file__).resolve().parents[1] / "doc" / "datasheet.md"
+LARGEST_ROW = "Largest input peak at 100 kHz for −40 dBc THD, "
+SAME_WITH_TONE_ROW = "The same with a 50 mV common-mode tone, "
 
 NOMINAL_GAIN = 50.0
 CALIBRATION_OHM = 1000.0
@@ -79,3 +90,57 @@ def errors(measured, true):
         raise MeasureError("a true impedance of zero")
     ratio = measured / true
     return 100 * (abs(ratio) - 1), math.degrees(cmath.phase(ratio))
+
+
+def largest_inputs(text):
+    """Largest input peak (V) for -40 dBc of every run in the datasheet's table, by its label."""
+    found, corner = {}, None
+    for line in text.split("\n"):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 3:
+            corner = None
+            continue
+        if cells[0].startswith(LARGEST_ROW):
+            corner = cells[0][len(LARGEST_ROW):]
+            label = f"{corner}, no common-mode tone"
+        elif cells[0].startswith(SAME_WITH_TONE_ROW) and corner == cells[0][len(SAME_WITH_TONE_ROW):]:
+            label = f"{corner}, 50 mV common-mode tone"
+        else:
+            corner = None
+            continue
+        if cells[2] != "mV":
+            raise MeasureError(f"the datasheet gives the largest input at {label} in {cells[2]!r}, not mV")
+        try:
+            value = float(cells[1].replace("−", "-")) * 1e-3
+        except ValueError:
+            raise MeasureError(f"the datasheet's largest input at {label} is {cells[1]!r}") from None
+        if not 0 < value < 1:
+            raise MeasureError(f"the datasheet's largest input at {label} is {value:g} V")
+        found[label] = value
+    if not found:
+        raise MeasureError("the datasheet gives no largest input for -40 dBc")
+    return found
+
+
+def worst_largest_input(path=DATASHEET):
+    """The smallest of the datasheet's largest inputs, as (volts, label)."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"no datasheet to take the largest input from ({error})") from None
+    found = largest_inputs(text)
+    label = min(found, key=found.get)
+    return found[label], label
+
+
+def peak_input(frequencies, current=EXCITATION_A):
+    """Largest peak voltage (V) between the sensing electrodes over the loads and frequencies."""
+    tissues = max(abs(cole.impedance(frequency)) for cole in TISSUES for frequency in frequencies)
+    return max(tissues, CALIBRATION_OHM) * current
+
+
+def check_level(peak, largest, label):
+    """Refuse a sweep whose inputs go past the largest input for -40 dBc."""
+    if not peak <= largest:
+        raise MeasureError(f"the tissue puts {peak * 1e3:.2f} mV peak on the inputs, above the largest input for "
+                           f"-40 dBc THD of {largest * 1e3:.2f} mV (ds thd, {label}): lower the excitation")

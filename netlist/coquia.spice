@@ -10,8 +10,9 @@ xcore VDD VSS INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN
 + O1 O2 O2 O1 VGP VGN VGP VGN CMC CMC CMD CMD CAS CAS coquia_core
 .ends coquia
 
-* Wire loads are estimates (cparasitic, about 0.1 fF per um of routed metal) until
-* the macro is drawn and extracted.
+* Wire loads on the nets between the blocks are estimates (cparasitic, about 0.1 fF
+* per um of routed metal) until the top cell is drawn. Nets inside a drawn block
+* (VGP, VGN) carry their extracted wiring instead.
 .subckt coquia_core VDD VSS INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN
 + O1 O2 G1 G2 VGP VGN AMP_P AMP_N CMC_OUT CMC_IN CMD_OUT CMD_IN CAS_OUT CAS_IN
 xbias VDD VSS VBN VBP cfia_bias
@@ -26,8 +27,6 @@ xw_inp INP VSS cparasitic c=40f
 xw_inn INN VSS cparasitic c=40f
 xw_o1 O1 VSS cparasitic c=30f
 xw_o2 O2 VSS cparasitic c=30f
-xw_vgp VGP VSS cparasitic c=20f
-xw_vgn VGN VSS cparasitic c=20f
 xw_outp OUTP VSS cparasitic c=50f
 xw_outn OUTN VSS cparasitic c=50f
 xw_cmc CMC_IN VSS cparasitic c=20f

@@ -7,7 +7,7 @@ SPEC.loader.exec_module(report)
 
 
 def test_summaries_tell_a_failed_run_from_a_good_one():
-    log = ("ac ss_cold vcm=0.5: replica_n_ua=33.683, gain_10k=49.598\n"
+    log = ("ac ss_cold vcm=0.5: replica_n_vsg_mv=476.51, gain_10k=49.598\n"
            "stability ss_cold vcm=0.5: the post of bench stability exited with 1: error: the loop gain starts at -180 deg\n"
            "row gain, met on the schematic: 49.5983 V/V (at least 46, at most 54) at ss_cold vcm=0.5\n"
            "Not a sign-off. Schematic of cfia_bias, cfia_input\n")

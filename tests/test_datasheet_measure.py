@@ -8,7 +8,7 @@ from measure import waves
 
 
 def vcm_log(points, fallback_at=None):
-    lines = ["replica_n_ua = 53.6", "replica_p_ua = 53.6", "out_cm_error_mv = 3.3", "in_cm_error_mv = 0.5"]
+    lines = ["replica_n_vsg_mv = 443.0", "replica_p_vsg_mv = 443.0", "out_cm_error_mv = 3.3", "in_cm_error_mv = 0.5"]
     for vcm, gain, replica in points:
         lines.append(f"vcm_point {vcm:.3f}")
         if vcm == fallback_at:
@@ -18,7 +18,7 @@ def vcm_log(points, fallback_at=None):
     return "\n".join(lines) + "\n"
 
 
-SWEEP = [(0.30, 44.0, 50.0), (0.35, 47.0, 50.0), (0.40, 50.0, 50.0), (0.45, 52.0, 50.0), (0.50, 55.0, 50.0)]
+SWEEP = [(0.30, 44.0, 443.0), (0.35, 47.0, 443.0), (0.40, 50.0, 443.0), (0.45, 52.0, 443.0), (0.50, 55.0, 443.0)]
 
 
 def test_vcm_range_is_the_run_around_the_bias():
@@ -28,18 +28,18 @@ def test_vcm_range_is_the_run_around_the_bias():
 
 
 def test_vcm_range_stops_at_a_point_that_is_not_powered():
-    sweep = [(0.30, 50.0, 50.0), (0.35, 50.0, 5.0), (0.40, 50.0, 50.0), (0.45, 50.0, 50.0), (0.50, 50.0, 50.0)]
+    sweep = [(0.30, 50.0, 443.0), (0.35, 50.0, 5.0), (0.40, 50.0, 443.0), (0.45, 50.0, 443.0), (0.50, 50.0, 443.0)]
     assert measure.vcm_range(measure.vcm_points(vcm_log(sweep))) == (0.40, 0.50, False, True)
     assert measure.vcm_range(measure.vcm_points(vcm_log(sweep, fallback_at=0.45))) == (0.40, 0.40, False, False)
 
 
 def test_vcm_range_ignores_a_good_island_beyond_a_gap():
-    sweep = [(0.30, 50.0, 50.0), (0.35, 60.0, 50.0), (0.40, 50.0, 50.0), (0.45, 50.0, 50.0)]
+    sweep = [(0.30, 50.0, 443.0), (0.35, 60.0, 443.0), (0.40, 50.0, 443.0), (0.45, 50.0, 443.0)]
     assert measure.vcm_range(measure.vcm_points(vcm_log(sweep))) == (0.40, 0.45, False, True)
 
 
 def test_vcm_range_fails_when_the_bias_point_fails():
-    sweep = [(0.35, 50.0, 50.0), (0.40, 45.0, 50.0), (0.45, 50.0, 50.0)]
+    sweep = [(0.35, 50.0, 443.0), (0.40, 45.0, 443.0), (0.45, 50.0, 443.0)]
     with pytest.raises(waves.MeasureError, match="does not hold"):
         measure.vcm_range(measure.vcm_points(vcm_log(sweep)))
 
@@ -107,7 +107,7 @@ def test_psrr_refers_the_differential_path_to_the_input():
 
 
 def test_imbalance_points_keep_their_order_and_fail_garbled():
-    text = "replica_n_ua = 50\nimbalance_point -0.01 50 49 0.001 0.002\nimbalance_point 0.01 50 48 0.003 0.004\n"
+    text = "replica_n_vsg_mv = 443\nimbalance_point -0.01 50 49 0.001 0.002\nimbalance_point 0.01 50 48 0.003 0.004\n"
     points = measure.imbalance_points(text)
     assert points == [[-0.01, 50, 49, 0.001, 0.002], [0.01, 50, 48, 0.003, 0.004]]
     with pytest.raises(waves.MeasureError, match="4 values"):
@@ -115,7 +115,7 @@ def test_imbalance_points_keep_their_order_and_fail_garbled():
     with pytest.raises(waves.MeasureError, match="zero"):
         measure.imbalance_points("imbalance_point 0.01 50 48 0 0.004\n")
     with pytest.raises(waves.MeasureError, match="no imbalance"):
-        measure.imbalance_points("replica_n_ua = 50\n")
+        measure.imbalance_points("replica_n_vsg_mv = 443\n")
 
 
 def tone_table(second_dbc, amplitude=0.3, input_peak=6e-3):

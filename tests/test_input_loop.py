@@ -2,11 +2,7 @@
 import pytest
 
 from measure import input_loop, waves
-from test_posts import write_loop
-
-
-def printed(capsys):
-    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+from test_posts import reported, write_loop
 
 
 def test_input_loop_gives_the_worst_eigen_loop(tmp_path, capsys):
@@ -14,7 +10,7 @@ def test_input_loop_gives_the_worst_eigen_loop(tmp_path, capsys):
     margins = [waves.phase_margin(frequency, eigen[:, k]) for k in range(eigen.shape[1]) if abs(eigen[0, k]) > 1]
     margin, crossover = min(margins)
     input_loop.measure(tmp_path)
-    figures = printed(capsys)
+    figures = reported(capsys)
     assert float(figures["pm_deg"]) == pytest.approx(margin, abs=0.2)
     assert float(figures["crossover_mhz"]) == pytest.approx(crossover / 1e6, rel=0.01)
 
@@ -24,9 +20,9 @@ def test_input_loop_margin_falls_with_a_lower_second_pole(tmp_path, capsys):
         (tmp_path / name).mkdir()
         write_loop(tmp_path / name, "input", second)
     input_loop.measure(tmp_path / "fast")
-    fast = float(printed(capsys)["pm_deg"])
+    fast = float(reported(capsys)["pm_deg"])
     input_loop.measure(tmp_path / "slow")
-    slow = float(printed(capsys)["pm_deg"])
+    slow = float(reported(capsys)["pm_deg"])
     assert fast > slow + 10
 
 

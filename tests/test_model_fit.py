@@ -11,54 +11,96 @@ CASES = Path(__file__).parent / "cases" / "model"
 FREQUENCY = np.logspace(3, math.log10(30e6), 90)
 
 
-def test_two_poles_come_back():
-    response = fit.second_order(FREQUENCY, 50.0, 4e6, 0.55)
-    gain, natural, q = fit.fit_response(FREQUENCY, response)
-    assert gain == pytest.approx(50.0, rel=1e-3)
-    assert natural == pytest.approx(4e6, rel=5e-3)
-    assert q == pytest.approx(0.55, rel=5e-3)
+def butterworth(frequency, gain, corner):
+    return fit.second_order(frequency, gain, corner, 1 / math.sqrt(2))
 
 
-def test_two_real_poles_come_back_as_natural_frequency_and_q():
-    response = 48.0 / ((1 + 1j * FREQUENCY / 2e6) * (1 + 1j * FREQUENCY / 8e6))
-    gain, natural, q = fit.fit_response(FREQUENCY, response)
-    assert gain == pytest.approx(48.0, rel=1e-3)
-    assert natural == pytest.approx(4e6, rel=5e-3)
-    assert q == pytest.approx(0.4, rel=5e-3)
+def test_two_poles_of_each_stage_come_back_with_their_sign():
+    transconductance = fit.second_order(FREQUENCY, -1.94e-3, 12e6, 0.66)
+    gm, f_gm, q_gm = fit.fit_section(FREQUENCY, transconductance)
+    assert gm == pytest.approx(-1.94e-3, rel=1e-4)
+    assert f_gm == pytest.approx(12e6, rel=1e-3)
+    assert q_gm == pytest.approx(0.66, rel=1e-3)
+    transresistance = 25.8e3 / ((1 + 1j * FREQUENCY / 3e6) * (1 + 1j * FREQUENCY / 40e6))
+    rt, f_rt, q_rt = fit.fit_section(FREQUENCY, transresistance)
+    assert rt == pytest.approx(25.8e3, rel=1e-4)
+    assert f_rt == pytest.approx(math.sqrt(3e6 * 40e6), rel=1e-3)
+    assert q_rt == pytest.approx(math.sqrt(3e6 * 40e6) / 43e6, rel=1e-3)
 
 
-def test_bandwidth_of_two_poles():
-    assert fit.second_order_bandwidth(1e6, 1 / math.sqrt(2)) == pytest.approx(1e6, rel=1e-9)
-    assert fit.bandwidth(FREQUENCY, fit.second_order(FREQUENCY, 50.0, 4e6, 0.55)) == pytest.approx(
-        fit.second_order_bandwidth(4e6, 0.55), rel=2e-3)
+def test_a_stage_in_quadrature_is_refused():
+    with pytest.raises(MeasureError, match="deg at 10 kHz"):
+        fit.fit_section(FREQUENCY, 1j * fit.second_order(FREQUENCY, 1.0, 12e6, 0.66))
 
 
-def test_fit_keeps_the_measured_corner_of_a_response_that_two_poles_do_not_fit():
-    # a third pole that the model lacks
-    response = fit.second_order(FREQUENCY, 50.0, 4e6, 0.5) / (1 + 1j * FREQUENCY / 12e6)
-    gain, natural, q = fit.fit_response(FREQUENCY, response)
-    assert fit.second_order_bandwidth(natural, q) == pytest.approx(fit.bandwidth(FREQUENCY, response), rel=2e-3)
+def test_a_sweep_short_of_the_fit_band_is_refused():
+    short = FREQUENCY[FREQUENCY < 5e6]
+    with pytest.raises(MeasureError, match="cover"):
+        fit.fit_section(short, fit.second_order(short, 1.0, 12e6, 0.66))
 
 
-def test_inverted_response_is_refused():
-    with pytest.raises(MeasureError, match="sign"):
-        fit.fit_response(FREQUENCY, -fit.second_order(FREQUENCY, 50.0, 4e6, 0.55))
-
-
-@pytest.mark.parametrize("damage", ["nan", "zero", "short", "flat"])
-def test_garbled_response_is_refused(damage):
-    response = fit.second_order(FREQUENCY, 50.0, 4e6, 0.55)
+@pytest.mark.parametrize("damage", ["nan", "zero", "short"])
+def test_garbled_stage_response_is_refused(damage):
+    response = fit.second_order(FREQUENCY, 25.8e3, 11e6, 0.25)
     frequency = FREQUENCY
     if damage == "nan":
         response[40] = np.nan
     elif damage == "zero":
         response[40] = 0
-    elif damage == "short":
-        frequency, response = frequency[:5], response[:5]
     else:
-        response = np.full_like(response, 50.0)
+        frequency, response = frequency[:5], response[:5]
     with pytest.raises(MeasureError):
-        fit.fit_response(frequency, response)
+        fit.fit_section(frequency, response)
+
+
+def test_comparison_of_two_equal_poles():
+    response = butterworth(FREQUENCY, 50.0, 3e6)
+    found = fit.compare(FREQUENCY, response, response)
+    assert found["bw_ratio"] == pytest.approx(1.0, abs=1e-12)
+    assert found["bw_mhz"] == pytest.approx(3.0, rel=2e-3)
+    x = 1 / 3
+    assert found["gain_1m"] == pytest.approx(50.0 / math.sqrt(1 + x ** 4), rel=2e-3)
+    assert found["phase_1m_deg"] == pytest.approx(-math.degrees(math.atan2(math.sqrt(2) * x, 1 - x * x)), abs=0.1)
+    x = 10 / 3
+    assert found["model_gain_10m"] == pytest.approx(50.0 / math.sqrt(1 + x ** 4), rel=1e-2)
+    assert found["model_phase_10m_deg"] == pytest.approx(-math.degrees(math.atan2(math.sqrt(2) * x, 1 - x * x)), abs=0.2)
+
+
+@pytest.mark.parametrize("shift", [0.8, 1.2])
+def test_a_pole_twenty_percent_off_leaves_the_ten_percent_window(shift):
+    # The specification's agreement of the -3 dB bandwidth is within 10%.
+    transistors = butterworth(FREQUENCY, 50.0, 3e6)
+    found = fit.compare(FREQUENCY, butterworth(FREQUENCY, 50.0, 3e6 * shift), transistors)
+    assert found["bw_ratio"] == pytest.approx(shift, rel=3e-3)
+    x = 1 / 3
+    assert found["gain_error_1m_pct"] == pytest.approx(100 * (math.sqrt(1 + x ** 4) / math.sqrt(1 + (x / shift) ** 4) - 1),
+                                                       abs=0.1)
+    assert (found["phase_error_1m_deg"] > 0) == (shift > 1)
+    assert not 0.9 <= found["bw_ratio"] <= 1.1
+
+
+@pytest.mark.parametrize("shift", [0.8, 1.2])
+def test_stage_fits_rebuild_the_macro_and_a_moved_pole_shows(shift):
+    transconductance = fit.second_order(FREQUENCY, -1.94e-3, 12e6, 0.66)
+    transresistance = fit.second_order(FREQUENCY, -25.8e3, 11e6, 0.25)
+    transistors = transconductance * transresistance
+    gm, f_gm, q_gm = fit.fit_section(FREQUENCY, transconductance)
+    rt, f_rt, q_rt = fit.fit_section(FREQUENCY, transresistance)
+    model = fit.second_order(FREQUENCY, gm, f_gm, q_gm) * fit.second_order(FREQUENCY, rt, f_rt, q_rt)
+    assert fit.compare(FREQUENCY, model, transistors)["bw_ratio"] == pytest.approx(1.0, abs=1e-3)
+    moved = fit.second_order(FREQUENCY, gm, f_gm, q_gm) * fit.second_order(FREQUENCY, rt, f_rt * shift, q_rt)
+    assert not 0.9 <= fit.compare(FREQUENCY, moved, transistors)["bw_ratio"] <= 1.1
+
+
+def test_bandwidth_of_one_pole():
+    assert fit.bandwidth(FREQUENCY, 50.0 / (1 + 1j * FREQUENCY / 2e6)) == pytest.approx(2e6, rel=2e-3)
+    with pytest.raises(MeasureError, match="never falls"):
+        fit.bandwidth(FREQUENCY, np.full(len(FREQUENCY), 50.0 + 0j))
+
+
+def test_phase_runs_on_past_minus_180_degrees():
+    response = 50.0 / (1 + 1j * FREQUENCY / 1e6) ** 3
+    assert fit.phase_at(FREQUENCY, response, 10e6) == pytest.approx(-3 * math.degrees(math.atan(10)), abs=0.2)
 
 
 def test_noise_corner_and_white_density_come_back():
@@ -158,3 +200,47 @@ def test_bench_without_the_compiled_model_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "OSDI", tmp_path / "missing.osdi")
     with pytest.raises(MeasureError, match="make model"):
         bench.characterise(bench.environment())
+
+
+def powered_log(prefix="", **changes):
+    figures = {"replica_n_vsg_mv": 442.7, "replica_p_vsg_mv": 442.7, "out_cm_error_mv": 3.3, "in_cm_error_mv": 0.5, "supply_ma": 0.782}
+    figures.update(changes)
+    return "".join(f"{prefix}{name} = {value:.10e}\n" for name, value in figures.items())
+
+
+def test_powered_state_from_ports_passes():
+    bench.check_powered(powered_log())
+    bench.check_powered(powered_log("pad_"), prefix="pad_", inputs=False)
+
+
+@pytest.mark.parametrize("change", [{"replica_p_vsg_mv": 40.0}, {"replica_n_vsg_mv": 1150.0}, {"supply_ma": 0.01},
+                                    {"out_cm_error_mv": -80.0}, {"in_cm_error_mv": 30.0}])
+def test_unpowered_state_is_refused(change):
+    with pytest.raises(MeasureError, match="powered-up"):
+        bench.check_powered(powered_log(**change))
+
+
+def test_transient_operating_point_or_missing_figure_is_refused():
+    with pytest.raises(MeasureError, match="transient"):
+        bench.check_powered("Transient op started\n" + powered_log())
+    with pytest.raises(MeasureError, match="supply_ma"):
+        bench.check_powered(powered_log().replace("supply_ma", "supply"))
+
+
+def test_states_split_a_log_of_two_operating_points():
+    text = "Circuit: stages\n" + powered_log() + "some lines\n" + powered_log(supply_ma=0.01)
+    first, second = bench.states(text)
+    bench.check_powered(first)
+    with pytest.raises(MeasureError):
+        bench.check_powered(second)
+
+
+def test_worst_cmrr_sample_in_either_order():
+    assert bench.worst_sample({3: 90.1, 28: 85.6, 7: 88.0}) == (28, 85.6)
+    assert bench.worst_sample({28: 88.0, 3: 85.6, 7: 90.1}) == (3, 85.6)
+    with pytest.raises(MeasureError):
+        bench.worst_sample({})
+
+
+def test_cmrr_samples_are_those_of_the_cmrr_bench():
+    assert list(bench.CMRR_SAMPLES) == list(range(1, 31))

@@ -113,3 +113,67 @@ def test_report_refuses_a_garbled_table(tmp_path):
     sweep.write_csv(run / "sweep.csv", table)
     assert not sweep_report.report(tmp_path, tmp_path / "sweep.md")
     assert "no usable sweep table" in (tmp_path / "sweep.md").read_text()
+
+
+TABLE = """| Figure | Value | Unit | Run | Netlist |
+|---|---|---|---|---|
+| Largest input peak at 100 kHz for −40 dBc THD, tt | 20.7 | mV | ds thd, tt, 7 amplitudes | E |
+| The same with a 50 mV common-mode tone, tt | 20.6 | mV | ds thd, tt, 7 amplitudes | E |
+| Largest input peak at 100 kHz for −40 dBc THD, ss_cold | 20.3 | mV | ds thd, ss_cold, 5 amplitudes | E |
+| The same with a 50 mV common-mode tone, ss_cold | 19.9 | mV | ds thd, ss_cold, 5 amplitudes | E |
+"""
+
+
+def test_largest_inputs_are_read_by_corner_and_tone():
+    found = tissue.largest_inputs(TABLE)
+    assert found == pytest.approx({"tt, no common-mode tone": 20.7e-3, "tt, 50 mV common-mode tone": 20.6e-3,
+                                   "ss_cold, no common-mode tone": 20.3e-3, "ss_cold, 50 mV common-mode tone": 19.9e-3})
+
+
+def test_worst_largest_input_is_the_smallest_in_either_order(tmp_path):
+    lines = TABLE.strip().split("\n")
+    for order in (lines, lines[:2] + lines[4:] + lines[2:4]):
+        path = tmp_path / "datasheet.md"
+        path.write_text("\n".join(order) + "\n")
+        assert tissue.worst_largest_input(path) == (pytest.approx(19.9e-3), "ss_cold, 50 mV common-mode tone")
+
+
+@pytest.mark.parametrize("damage", ["missing", "unit", "value", "none"])
+def test_missing_or_garbled_largest_input_is_refused(tmp_path, damage):
+    path = tmp_path / "datasheet.md"
+    if damage == "unit":
+        path.write_text(TABLE.replace("| 20.3 | mV |", "| 20.3 | V |"))
+    elif damage == "value":
+        path.write_text(TABLE.replace("| 20.3 |", "| n/a |"))
+    elif damage == "none":
+        path.write_text(TABLE.replace("Largest input peak", "Input peak"))
+    with pytest.raises(MeasureError):
+        tissue.worst_largest_input(path)
+
+
+def test_committed_datasheet_gives_a_largest_input():
+    largest, label = tissue.worst_largest_input()
+    assert 5e-3 < largest < 50e-3
+    assert "ss_cold" in label or "tt" in label
+
+
+def test_peak_input_follows_the_excitation():
+    frequencies = sweep.FREQUENCIES
+    healthy = abs(tissue.HEALTHY.impedance(frequencies[0]))
+    assert tissue.peak_input(frequencies, 1e-6) == pytest.approx(healthy * 1e-6, rel=1e-12)
+    assert tissue.peak_input(frequencies, 2e-6) == pytest.approx(2 * healthy * 1e-6, rel=1e-12)
+
+
+def test_an_excitation_above_the_largest_input_is_refused():
+    largest, label = 20.3e-3, "ss_cold, no common-mode tone"
+    tissue.check_level(tissue.peak_input(sweep.FREQUENCIES, 5e-6), largest, label)
+    with pytest.raises(MeasureError, match="lower the excitation"):
+        tissue.check_level(tissue.peak_input(sweep.FREQUENCIES, 10e-6), largest, label)
+    with pytest.raises(MeasureError):
+        tissue.check_level(float("nan"), largest, label)
+
+
+def test_sweep_excitation_fits_under_the_datasheet():
+    assert tissue.EXCITATION_A <= 5e-6
+    largest, label = tissue.worst_largest_input()
+    tissue.check_level(tissue.peak_input(sweep.FREQUENCIES), largest, label)

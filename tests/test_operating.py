@@ -53,7 +53,7 @@ def test_fallback_is_refused_by_its_message_alone():
         operating.check_powered(text)
 
 
-@pytest.mark.parametrize("changes", [{"replica_n_ua": 0.02}, {"replica_p_ua": 450.0}, {"out_cm_error_mv": -380.0},
+@pytest.mark.parametrize("changes", [{"replica_n_vsg_mv": 2.0}, {"replica_p_vsg_mv": 1100.0}, {"out_cm_error_mv": -380.0},
                                      {"out_cm_error_mv": 51.0}, {"in_cm_error_mv": -399.5}, {"in_cm_error_mv": "nan"}])
 def test_state_outside_its_window_is_refused(changes):
     operating.check_powered(powered_text())
@@ -61,9 +61,9 @@ def test_state_outside_its_window_is_refused(changes):
         operating.check_powered(powered_text(**changes))
 
 
-@pytest.mark.parametrize("value, refused", [(54.0, False), (0.02, True), (250.0, True)])
+@pytest.mark.parametrize("value, refused", [(443.0, False), (2.0, True), (700.0, True)])
 def test_second_macro_is_judged_under_its_prefix(value, refused):
-    text = powered_text() + f"pad_replica_n_ua = {value}\npad_replica_p_ua = 54.0\npad_out_cm_error_mv = 3.0\n"
+    text = powered_text() + f"pad_replica_n_vsg_mv = {value}\npad_replica_p_vsg_mv = 443.0\npad_out_cm_error_mv = 3.0\n"
     operating.check_powered(text)
     if refused:
         with pytest.raises(waves.MeasureError, match="of the pad macro"):
@@ -73,7 +73,7 @@ def test_second_macro_is_judged_under_its_prefix(value, refused):
 
 
 def test_second_macro_without_its_figures_fails():
-    with pytest.raises(waves.MeasureError, match="pad_replica_n_ua"):
+    with pytest.raises(waves.MeasureError, match="pad_replica_n_vsg_mv"):
         operating.check_powered(powered_text(), prefix="pad_", inputs=False)
 
 

@@ -12,6 +12,11 @@ from test_waves import injections, loop
 POWERED = Path(__file__).parent / "cases" / "ac_powered.log"
 
 
+def reported(capsys):
+    """The "name = value" lines that a post printed, as text by name."""
+    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+
+
 def write_loop(folder, name, second, scale=1.0):
     """The injection tables of one loop, as the stability bench writes them."""
     frequency = np.logspace(3, 9, 121)
@@ -39,7 +44,7 @@ def test_stability_gives_each_loop_its_margin(tmp_path, capsys):
         expected[name] = min(waves.phase_margin(frequency, eigen[:, k])[0] for k in range(eigen.shape[1]) if abs(eigen[0, k]) > 1)
     shutil.copy(POWERED, tmp_path / "run.log")
     stability.measure(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    printed = reported(capsys)
     for name in seconds:
         assert float(printed[f"pm_{name}_deg"]) == pytest.approx(expected[name], abs=0.2)
     assert float(printed["pm_input_deg"]) > float(printed["pm_opamp_cm_deg"]) > float(printed["pm_output_deg"]) > float(printed["pm_cas_deg"]) > float(printed["pm_cmfb_deg"])
@@ -52,7 +57,7 @@ def test_stability_prints_the_peak_of_a_loop_below_one(tmp_path, capsys):
     _, eigen = write_loop(tmp_path, "opamp_cm", 2e6, scale=2e-3)
     shutil.copy(POWERED, tmp_path / "run.log")
     stability.measure(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    printed = reported(capsys)
     assert float(printed["opamp_cm_peak_db"]) == pytest.approx(20 * math.log10(np.max(np.abs(eigen))), abs=0.01)
     assert -20 < float(printed["opamp_cm_peak_db"]) < 0
     assert "pm_opamp_cm_deg" not in printed
@@ -82,7 +87,7 @@ def test_startup_takes_the_slower_ramp(tmp_path, slower, capsys):
         vectors = {current: np.where(time < end, 0.0, 50e-6 * (1 - np.exp(-(time - end) / taus[ramp]))) for current in startup.WATCHED}
         write_table(tmp_path / f"startup_{ramp}.txt", "time", time, vectors)
     startup.measure(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    printed = reported(capsys)
     assert float(printed["settle_us"]) == pytest.approx(6 * math.log(20), rel=0.01)
     other = "slow" if slower == "fast" else "fast"
     start, end = startup.RAMPS[other]
@@ -94,7 +99,7 @@ def test_startup_with_a_dead_current_fails(tmp_path):
     for ramp in startup.RAMPS:
         vectors = {current: np.ones_like(time) for current in startup.WATCHED}
         if ramp == "slow":
-            vectors["replica_n"] = np.zeros_like(time)
+            vectors["replica_n_vsg"] = np.zeros_like(time)
         write_table(tmp_path / f"startup_{ramp}.txt", "time", time, vectors)
     with pytest.raises(waves.MeasureError):
         startup.measure(tmp_path)
@@ -167,7 +172,7 @@ def test_testpath_ratio(tmp_path, capsys):
     write_table(tmp_path / "testpath.txt", "time", time, {"v(outp)": 0.4 + output / 2, "v(outn)": 0.4 - output / 2})
     shutil.copy(POWERED, tmp_path / "run.log")
     testpath.measure(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    printed = reported(capsys)
     assert float(printed["ratio"]) == pytest.approx(1.03, abs=1e-4)
     assert float(printed["direct_gain"]) == pytest.approx(50, rel=1e-4)
 
@@ -178,7 +183,7 @@ def test_cmrr_from_gain_and_tone(tmp_path, capsys):
     write_table(tmp_path / "cmrr.txt", "time", time, {"v(outp)": 0.4 + output / 2, "v(outn)": 0.4 - output / 2})
     (tmp_path / "run.log").write_text(POWERED.read_text() + "out_offset_mv = -2.5e+00\ngdm_10k = 5.0e+01\ngdm_1m              =  5.000000e+01\ngcm_1m = 1.0e-2\n")
     cmrr.measure(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    printed = reported(capsys)
     assert float(printed["cmrr_1m_db"]) == pytest.approx(75, abs=0.01)
     assert float(printed["cmrr_ac_1m_db"]) == pytest.approx(20 * math.log10(5000), abs=0.01)
     assert float(printed["input_offset_uv"]) == pytest.approx(-50, rel=1e-6)
@@ -198,6 +203,6 @@ def test_startup_within_the_ramp_counts_zero(tmp_path, capsys):
         vectors = {current: np.where(time < start, 0.0, 50e-6 * (1 - np.exp(-(time - start) / 50e-9))) for current in startup.WATCHED}
         write_table(tmp_path / f"startup_{ramp}.txt", "time", time, vectors)
     startup.measure(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    printed = reported(capsys)
     assert float(printed["settle_us"]) == 0
-    assert float(printed["settle_replica_n_fast_from_ramp_start_us"]) == pytest.approx(0.05 * math.log(20), rel=0.05)
+    assert float(printed["settle_replica_n_vsg_fast_from_ramp_start_us"]) == pytest.approx(0.05 * math.log(20), rel=0.05)

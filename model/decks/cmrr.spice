@@ -1,4 +1,4 @@
-* Coquia model fit: CMRR of one mismatch sample
+* Coquia model fit: CMRR at 1 MHz of one mismatch sample
 
 * The nominal operating point of the rig is the starting point.
 .include @HEADER@
@@ -7,25 +7,19 @@
 .include @NODESET@
 
 .control
-set wr_singlescale
-set wr_vecnames
 op
+@STATE@
 
-* powered-up state
-let replica_n_ua = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm13.nsg13_lv_pmos[ids])
-let replica_p_ua = 1e6 * abs(@n.xrig.xdut.xcore.xout.xm16.nsg13_lv_pmos[ids])
-let out_cm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm_src))
-let in_cm_error_mv = 1e3 * ((v(xrig.xdut.xcore.inp) + v(xrig.xdut.xcore.inn)) / 2 - v(vcm_src))
-print replica_n_ua replica_p_ua out_cm_error_mv in_cm_error_mv
-
-ac dec 10 10k 1meg
-let vout = v(outp) - v(outn)
-wrdata cmrr_dm.txt vout
+save outp outn
+ac lin 1 1meg 1meg
+let gdm_1m = mag(v(outp) - v(outn))
+print gdm_1m
+destroy all
 
 alter @vdiff[acmag] = 0
 alter @vtissue[acmag] = 1
-ac dec 10 10k 1meg
-let vout = v(outp) - v(outn)
-wrdata cmrr_cm.txt vout
+ac lin 1 1meg 1meg
+let gcm_1m = mag(v(outp) - v(outn))
+print gcm_1m
 .endc
 .end

@@ -26,7 +26,7 @@ let vout = v(outp) - v(outn)
 let vpads = v(xrig.inp_pad) - v(xrig.inn_pad)
 let ipad_p = -i(vpad_p)
 let ipad_n = i(vpad_n)
-wrdata ac_dm.txt vout vpads ipad_p ipad_n
+wrdata @PREFIX@ac_dm.txt vout vpads ipad_p ipad_n
 
 alter @vdiff[acmag] = 0
 alter @vtissue[acmag] = 1
@@ -38,12 +38,12 @@ let vout = v(outp) - v(outn)
 let vpads = v(xrig.inp_pad) - v(xrig.inn_pad)
 let ipad_p = -i(vpad_p)
 let ipad_n = i(vpad_n)
-wrdata ac_cm.txt vout vpads ipad_p ipad_n
+wrdata @PREFIX@ac_cm.txt vout vpads ipad_p ipad_n
 
 alter @vdiff[acmag] = 1
 alter @vtissue[acmag] = 0
 noise v(outp, outn) vdiff dec 10 1k 3meg
 setplot previous
-wrdata noise.txt inoise_spectrum onoise_spectrum
+wrdata @PREFIX@noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -20,48 +20,52 @@ The replicas must see the same drain voltage as Ms, whose drains S1 and S2 follo
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone (`signoff run signoff/coquia.toml` and `signoff run signoff/coquia_input.toml`), with the input stage as its extracted layout (capacitance only), the sequencer as its routed netlist of kit cells and every other block as its schematic. Limits are the specification's. doc/datasheet.md gives the macro's characteristics at every corner with its main curves, and the four planted faults (tests/faults) are each caught by the row that the configuration names.
+The figures below come from one run of .ci/run on a clean clone (`signoff run` on signoff/coquia.toml, signoff/coquia_input.toml, signoff/coquia_output.toml and signoff/coquia_cmfb.toml). The three drawn blocks, cfia_input, cfia_output and cfia_cmfb, run as their extracted layouts: Magic's netlist with capacitance only, without the floating rppd bodies whose capacitance the kit's model holds, and with each n-well's junction added (`make wells`). The sequencer runs as its routed netlist of kit cells, and cfia_bias and cfia_testnet as their schematics. Limits are the specification's. doc/datasheet.md gives the macro's characteristics at every corner with its main curves, and the four planted faults (tests/faults) are each caught by the row that the configuration names.
 
 | Row | Limit | Worst figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Differential gain at 10 kHz | 46 to 54 V/V | 49.75 V/V | ss_hot | ac | input stage extracted |
-| −3 dB bandwidth | at least 1.2 MHz | 2.31 MHz | ss_cold | ac | input stage extracted |
-| Input-referred noise at 100 kHz, switches included | at most 20 nV/√Hz | 15.0 nV/√Hz | ss_hot | noise | input stage extracted |
-| CMRR at 1 MHz, 50 mV CM tone, worst of 30 mismatch samples | at least 70 dB | 85.6 dB | tt, sample 28 | cmrr | input stage extracted |
-| CMRR at 1 MHz, stretch | at least 80 dB | 85.6 dB | tt, sample 28 | cmrr | input stage extracted |
-| THD, 6.36 mV peak at 100 kHz | at most −40 dBc | −75.1 dBc | ss_cold | thd | input stage extracted |
-| Test-path gain × 100 over direct-path gain | 0.97 to 1.03 | 1.0007 | ss_cold | testpath | input stage extracted |
-| Power in normal mode | at most 1.2 mW | 0.939 mW | tt | power | input stage extracted |
-| Whole circuit from power-up, sequencer acting | 46 to 54 V/V | 49.92 V/V | tt | system | input stage extracted |
-| The same at every corner | 46 to 54 V/V | 49.71 V/V | ss_hot | system | input stage extracted |
-| Phase margin, input loop | at least 45° | 52.9° | ff_hot | stability | input stage extracted |
-| Phase margin, output op-amp loop | at least 45° | 66.9° | ff_hot | stability | input stage extracted |
-| Phase margin, CMFB loop | at least 45° | 73.7° | ff_hot | stability | input stage extracted |
-| Phase margin, cascode driver loop (project row) | at least 45° | 82.4° | ff_cold | stability | input stage extracted |
-| Settling after 1 µs and 1 ms supply ramps, bias, replicas and output CM | at most 50 µs | 0.74 µs after the ramp ends | ss_cold | startup | input stage extracted |
-| Phase margin of the drawn input stage alone (coquia_input) | at least 45° | 53.1° | ff_hot | input_loop | extracted |
-| Model bandwidth over transistor bandwidth | 0.9 to 1.1 | 0.9990 (1.0006 at ff_hot) | ss_cold | model | model against the transistors, input stage extracted |
+| Differential gain at 10 kHz | 46 to 54 V/V | 49.75 V/V | ss_hot | ac | three drawn blocks extracted |
+| −3 dB bandwidth | at least 1.2 MHz | 2.33 MHz | ss_cold | ac | three drawn blocks extracted |
+| Input-referred noise at 100 kHz, switches included | at most 20 nV/√Hz | 15.0 nV/√Hz | ss_hot | noise | three drawn blocks extracted |
+| CMRR at 1 MHz, 50 mV CM tone, worst of 30 mismatch samples | at least 70 dB | 83.3 dB | tt, sample 17 | cmrr | three drawn blocks extracted |
+| CMRR at 1 MHz, stretch | at least 80 dB | 83.3 dB | tt, sample 17 | cmrr | three drawn blocks extracted |
+| THD, 6.36 mV peak at 100 kHz | at most −40 dBc | −75.0 dBc | ss_cold | thd | three drawn blocks extracted |
+| Test-path gain × 100 over direct-path gain | 0.97 to 1.03 | 1.0007 | ss_cold | testpath | three drawn blocks extracted |
+| Power in normal mode | at most 1.2 mW | 0.939 mW | tt | power | three drawn blocks extracted |
+| Whole circuit from power-up, sequencer acting | 46 to 54 V/V | 49.92 V/V | tt | system | three drawn blocks extracted |
+| The same at every corner | 46 to 54 V/V | 49.71 V/V | ss_hot | system | three drawn blocks extracted |
+| Phase margin, input loop | at least 45° | 52.5° | ff_hot | stability | three drawn blocks extracted |
+| Phase margin, output op-amp loop | at least 45° | 63.0° | ff_hot | stability | three drawn blocks extracted |
+| Phase margin, CMFB loop | at least 45° | 68.6° | ff_hot | stability | three drawn blocks extracted |
+| Phase margin, cascode driver loop (project row) | at least 45° | 81.7° | ff_cold | stability | three drawn blocks extracted |
+| Settling after 1 µs and 1 ms supply ramps: bias, replica gate drive, supply current and output CM | at most 50 µs | 0.78 µs after the ramp ends | ss_cold | startup | three drawn blocks extracted |
+| Phase margin of the drawn input stage alone (coquia_input) | at least 45° | 52.7° | ff_hot | input_loop | cfia_input extracted, the rest schematic |
+| Phase margin of the drawn output stage alone (coquia_output) | at least 45° | 63.4° | ff_hot | output_loop | cfia_output extracted, the rest schematic |
+| Phase margin of the drawn CMFB alone (coquia_cmfb) | at least 45° | 73.6° | ff_hot | cmfb_loop | cfia_cmfb extracted, the rest schematic |
+| Model bandwidth over transistor bandwidth | 0.9 to 1.1 | 0.941 (0.992 at ss_cold) | ff_cold | model | model against the transistors, three drawn blocks extracted |
 | Failed checks of the sequencer's testbench | none | 0 | RTL and synthesised netlist | seqbench | logic |
 | Outputs left unknown after reset | none | 0 | RTL and synthesised netlist | seqbench | logic |
 | Detailed-routing violations of the sequencer | none | 0 | | flow | routed |
 | Setup slack, 5% derate, TCK at 10 MHz | at least 0 ns | 48.95 ns | slow | flow | routed, extracted parasitics |
 | Hold slack, 5% derate | at least 0 ns | 0.166 ns | fast | flow | routed, extracted parasitics |
 
-Beside the rows, the same runs print the figures that the design review asked for (one, named in its bench column, comes from a step of `make crossings`):
+Beside the rows, the same runs print the figures that the design review asked for:
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
 | Input loop gain T at 10 kHz, lowest | 31.9 | ss_cold | stability |
-| Saturation margin \|Vds\| − Vdsat over 39 devices (Ms through its replicas), lowest | 104 mV, xout.xm31 | ss_hot | ac |
-| The same over the input stage's own devices, on its schematic | 53.1 mV, xin.xmt | ss_cold | margins (make crossings, --schematic) |
-| Virtual-ground common mode | 0.386 to 0.400 V | ff_cold to ss_hot | ac |
+| Virtual-ground common mode | 0.385 to 0.400 V | ff_cold to ss_hot | ac |
 | Replica drain against Ms drain, largest | 17.1 mV | ff_hot | ac |
-| Untrimmed input offset, 30 mismatch samples | 424 µV standard deviation, 0.91 mV largest | tt | cmrr |
+| Untrimmed input offset, 30 mismatch samples | 445 µV standard deviation, 1.01 mV largest | tt | cmrr |
 | TONE reading over probe gain | 1.0005 to 1.0007 | every corner | system |
 | Smallest gap between a pad gate and a test gate | 0.64 ns | ff_cold | system |
 | Recovery of the probe tone after TEST falls, longest | 0.028 µs | ss_cold | system |
 
-The whole table, with every corner, is written to build/signoff/coquia/spec/table.md by each run. The crossings (supply, temperature and passive corners, the electrode bias at 0.35 and 0.50 V, and the mismatch samples at ss_cold) are run outside CI by `make crossings`, and doc/crossings.md records that run, in which every row is met. One design target, not a limit, is missed there: at ss_cold with VCM at 0.50 V the smallest saturation margin is 36.6 mV (Ms through its replicas) against the 50 mV aimed at; doc/design_notes.md (Crossings) gives its cause. Nothing of the specification is open, and signoff/pending is empty.
+The drawn blocks' devices are renumbered by the extraction, so the ac bench now judges the saturation of the bias devices alone, and the margins of every device come from the margins bench on the schematic (`make crossings`, margins step). The schematics have not changed since its last run, which gave 53.1 mV at xin.xmt (ss_cold), but doc/crossings.md now holds only the strap step, so that figure is not in the current record.
+
+The whole table, with every corner, is written to build/signoff/coquia/spec/table.md by each run. The crossings are run outside CI by `make crossings`. doc/crossings.md records its strap step on the current layout: with Magic's resistance extraction of all three drawn blocks the gain at 10 kHz is 49.72 to 49.97 V/V over the five corners. Its other steps (supply, temperature and passive crossings, the electrode bias at 0.35 and 0.50 V with THD under the tone, the mismatch samples at ss_cold and the schematic margins) were last run before cfia_output and cfia_cmfb were drawn, when every row was met there, and have not been run again on this netlist. The range of electrode bias over which the macro can be used is in doc/datasheet.md: every device stays saturated from 0.30 to 0.50 V, and THD under the 50 mV common-mode tone stays at −40 dBc or better from 0.35 to 0.50 V and at −50 dBc or better from 0.40 to 0.45 V (ds thd and margins at the five corners, cfia_input and cfia_cmfb extracted).
+
+The synchronous demodulator is not built yet. Its rows and its two cells are listed in signoff/pending, so `signoff run signoff/coquia.toml` ends in SIGNOFF OPEN, and that list is all that is open.
 
 ## Ports
 
@@ -92,10 +96,11 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, synthesises, places and routes the sequencer and runs the system bench at tt, printing its results |
-| `make check` | what CI runs: builds everything from source, runs pytest, runs `signoff run` on signoff/coquia.toml and signoff/coquia_input.toml and prints signoff/pending |
-| `make layout`, `make layout-png` | draws the input stage with Magic into build/layout and renders doc/cfia_input_layout.png |
-| `make crossings` | outside CI: the crossing corners, the electrode-bias cases and the mismatch samples at ss_cold, written to doc/crossings.md |
+| `make` | netlists the schematics, synthesises, places and routes the sequencer, draws and extracts the drawn blocks and runs the system bench at tt, printing its results |
+| `make check` | what CI runs after `make`: builds everything from source, runs pytest, runs `signoff run` on signoff/coquia.toml, signoff/coquia_input.toml, signoff/coquia_output.toml and signoff/coquia_cmfb.toml and prints signoff/pending |
+| `make layout`, `make layout-png` | draws cfia_input, cfia_output and cfia_cmfb with Magic into build/layout and renders doc/CELL_layout.png |
+| `make wells` | Magic's extracted netlist of each drawn block with its n-well capacitances added (build/wells), which every configuration simulates |
+| `make crossings` | outside CI: the crossing corners, the electrode-bias cases, the mismatch samples at ss_cold and the drawn blocks with their wiring resistance, written to doc/crossings.md |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/coquia.osdi |
 | `make seqbench` | the sequencer's self-checking testbench and reset test in Icarus, on the RTL and the synthesised netlist |
 | `make flow`, `make seq-routed` | the sequencer through the stock OpenROAD flow into build/flow, and its routed netlist as kit transistors |
@@ -106,7 +111,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 ## Using the model
 
-`make model` compiles model/coquia.va with OpenVAF into build/model/coquia.osdi. The model is the macro in NORMAL as a linear, continuous-time block: its differential gain with two poles, its input-referred white and flicker noise, the capacitance of each pad to common-mode and differential swings, a common-mode path of the gain over the CMRR, and outputs at VCM ± vdiff/2. TONE_P, TONE_N, TEST and TCK are left out.
+`make model` compiles model/coquia.va with OpenVAF into build/model/coquia.osdi. The model is the macro in NORMAL as a linear, continuous-time block built like the transistors: a transconductance section (the input stage, from the pads to the replica current in the output stage's virtual grounds) drives a transresistance section (the output stage, from that current to the differential output). Each section has its own pair of poles. Around them sit the input-referred white and flicker noise, the capacitance of each pad to common-mode and differential swings, a common-mode path of the gain over the CMRR, and outputs at VCM ± vdiff/2. TONE_P, TONE_N, TEST and TCK are left out.
 
 | Pin | Function |
 |---|---|
@@ -117,9 +122,11 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 | Parameter | Unit | Meaning |
 |---|---|---|
-| gain | V/V | differential gain at low frequency |
-| f_natural, q_factor | Hz, none | the pair of poles |
-| cmrr_db | dB | differential over common-mode gain, sharing the poles |
+| gm | S | input stage: differential replica current into the virtual grounds per volt between the pads, at low frequency |
+| f_gm, q_gm | Hz, none | the input stage's pair of poles |
+| rt | Ω | output stage: differential output voltage per differential current into the virtual grounds, at low frequency |
+| f_rt, q_rt | Hz, none | the output stage's pair of poles (Q below 0.5 makes them two real poles) |
+| cmrr_db | dB | differential over common-mode gain, sharing both sections |
 | vn_white, f_corner | V/√Hz, Hz | input-referred white density and flicker corner |
 | cin_cm_p, cin_cm_n | F | each pad's capacitance to a common-mode swing |
 | cin_dm_p, cin_dm_n | F | each pad's capacitance to a differential swing, per volt on the pad |
@@ -127,19 +134,31 @@ The project needs the `signoff` command, which judges every row of the specifica
 | r_out | Ω | output resistance of each side (100 Ω) |
 | idd | A | supply current |
 
-The model bench (bench model in signoff/coquia.toml) fits every parameter at each corner from AC, .noise and pad-current runs of the whole circuit with cfia_input extracted, and writes them to coquia_params.json in that corner's run folder (build/signoff/coquia/spec/model/CORNER/). cmrr_db is the CMRR at 1 MHz of mismatch sample 28, the worst of the cmrr bench's 30 samples at tt, run at that corner. The bench then runs the model in the same surroundings and prints its bandwidth over that of the transistors (bw_ratio), with its gain at 10 kHz, noise at 100 kHz and CMRR at 1 MHz beside the transistors' own. At tt (model bench, cfia_input extracted, sequencer routed) the fit gives the card below, and a bench of one's own uses it like this:
+Both stages of the transistors invert, so gm and rt are given as magnitudes and the gain at low frequency is gm·rt. The model bench (bench model in signoff/coquia.toml) fits them at each corner on the netlist that signoff hands it, with cfia_input extracted today. The transconductance run drives the probe with the output stage's virtual grounds held at the output common mode and reads the current into them. The transresistance run injects ±1/2 A into the virtual grounds with the inputs at rest. Each is fitted on its own from 10 kHz to 10 MHz. Noise comes from .noise and the pad capacitances from the pad currents of the whole circuit. cmrr_db is the worst CMRR at 1 MHz of the cmrr bench's 30 mismatch samples (seeds 1 to 30), from the bench's own AC runs at that corner. The parameters, every sample's CMRR and the comparison go to coquia_params.json in the corner's run folder (build/signoff/coquia/spec/model/CORNER/).
+
+The bench then runs the model behind the probe and compares it with the transistors behind the probe. Nothing in the fit looks at the whole macro's −3 dB point, so bw_ratio (the model's bandwidth over the transistors') is a true comparison. The bench also prints the gain and phase of both at 1 MHz and 10 MHz. The run of all five corners (`signoff sim signoff/coquia.toml model -j 2`, cfia_input extracted, the other blocks schematic, sequencer routed) gave:
+
+| Corner | bw_ratio | Model bandwidth | Transistors | Gain at 1 MHz, model / transistors | Phase at 1 MHz, model / transistors | Gain at 10 MHz, model / transistors | cmrr_db (sample) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.965 | 2.86 MHz | 2.96 MHz | 47.21 / 47.25 V/V | −28.5° / −29.1° | 10.4 / 12.5 V/V | 85.64 dB (28) |
+| ss_cold | 0.989 | 2.28 MHz | 2.30 MHz | 45.80 / 45.75 V/V | −36.3° / −37.3° | 5.7 / 6.6 V/V | 79.69 dB (3) |
+| ss_hot | 0.988 | 2.33 MHz | 2.36 MHz | 45.85 / 45.80 V/V | −34.3° / −35.2° | 7.0 / 8.4 V/V | 80.41 dB (3) |
+| ff_cold | 0.942 | 3.59 MHz | 3.81 MHz | 48.24 / 48.31 V/V | −23.0° / −23.3° | 15.1 / 18.6 V/V | 86.28 dB (28) |
+| ff_hot | 0.949 | 3.56 MHz | 3.75 MHz | 47.99 / 48.04 V/V | −22.6° / −22.9° | 15.6 / 19.2 V/V | 82.60 dB (26) |
+
+At tt the same run gives the card below, and a bench of one's own uses it like this:
 
 ```
-.model coquia_tt coquia gain=49.999 f_natural=3.806e6 q_factor=0.5744 cmrr_db=85.64
-+ vn_white=10.10e-9 f_corner=68.6e3 cin_cm_p=0.515p cin_cm_n=0.515p cin_dm_p=0.377p
-+ cin_dm_n=1.695p out_cm_offset=3.3m idd=0.782m
+.model coquia_tt coquia gm=1.9381m f_gm=12.128e6 q_gm=0.6558 rt=25.807e3 f_rt=11.156e6
++ q_rt=0.2470 cmrr_db=85.64 vn_white=10.10e-9 f_corner=68.6e3 cin_cm_p=0.515p
++ cin_cm_n=0.515p cin_dm_p=0.377p cin_dm_n=1.695p out_cm_offset=3.3m idd=0.782m
 nmacro vdd 0 inp_pad inn_pad vcm outp outn coquia_tt
 .control
 pre_osdi build/model/coquia.osdi
 .endc
 ```
 
-The model leaves out the test mode, offset, distortion, slew and output swing, supply rejection and the negative real part of the pad admittance. Above its −3 dB point its gain falls faster than the transistors' (8.0 V/V at 10 MHz against 11.6 V/V for the macro's own response at tt), and at 1 MHz it reads about 1.2% high, because two poles can't follow the transistors' extra phase lag and hold the −3 dB point as well. It holds one corner's figures, so a bench must load the card of the corner that it runs. `make sweep` runs it behind the probe over a tissue model from 1 kHz to 10 MHz, and doc/sweep.md records that run.
+The model leaves out the test mode, offset, distortion, slew and output swing, supply rejection and the negative real part of the pad admittance. That last one is why the model's bandwidth behind the probe is 1 to 6% short of the transistors', while its 1 MHz gain is within 0.15% and its phase within 1.1°. Above 5 MHz two poles a stage fall faster than the transistors, so at 10 MHz the model is 15 to 19% low. It holds one corner's figures, so a bench must load the card of the corner that it runs. `make sweep` runs it behind the probe over a tissue model from 1 kHz to 10 MHz at an excitation of 5 µA, and refuses an excitation whose peak input would pass the smallest largest input for −40 dBc THD in the datasheet's table (20.3 mV, ds thd at ss_cold). doc/sweep.md records that run.
 
 ## Files
 
@@ -152,7 +171,8 @@ The model leaves out the test mode, offset, distortion, slew and output swing, s
 | flow/ | the sequencer's OpenROAD configuration, SDC and flow script, and the converter of its routed netlist |
 | model/ | the Verilog-A model, its fit, the model bench and the spectroscopy sweep |
 | datasheet/ | the datasheet's own benches, measurements and plots |
-| scripts/ | the netlist check and the writer of the synthesised sequencer's transistor netlist |
+| layout/ | one Magic script a drawn block, the drawing procedures that they share, and the configuration that extracts them for the well script |
+| scripts/ | the netlist check, the writer of the synthesised sequencer's transistor netlist, the rppd EXTBlock fix, the layout renderer and the well script |
 | benches/ | the ngspice decks, the probe model and the bench surroundings |
 | measure/ | Python measurements that the benches call (THD, sine fits, loop gain, settling) |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |

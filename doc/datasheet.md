@@ -69,9 +69,9 @@ Every figure below comes from ngspice with the kit's models, through signoff (`s
 
 The macro is driven from the tissue through the probe model of benches/probe.spice (each sensing electrode 1 kΩ of spreading resistance in series with 100 nF of double layer shunted by 1 MΩ, a 1 µF blocking capacitor, 1 MΩ to VCM and 2 pF on the pad). VCM is 0.4 V through 100 Ω, the supply has 0.2 Ω in series, and each output carries 2 pF. In the noise runs the probe's resistors are noiseless, so the noise is the macro's own. Mismatch samples are the fixed seeds 1 to N of `signoff sim --samples N`.
 
-The netlist of every figure is marked E: the input stage cfia_input as its extracted layout (capacitance only), every other block as its xschem schematic with estimated wire loads, and the sequencer as its routed netlist of kit cells. The spectroscopy sweep names its own netlist (model or extracted) in its CSV.
+The netlist of every figure is marked E or S. E has the drawn blocks cfia_input and cfia_cmfb as their extracted layouts (capacitance only) with each drawn n-well's junction added, every other block as its xschem schematic with estimated wire loads, and the sequencer as its routed netlist of kit cells. S differs only in that every analog block is its schematic. It is used by the margins run alone, which probes devices inside the drawn blocks, and extraction renumbers those. The THD rows of the VCM range (step vcm_thd) were run on this E. The other rows were made before cfia_cmfb was drawn, with that block as its schematic and no n-well junctions. datasheet/datasheet.toml now extracts cfia_output too, with the floating rppd bodies dropped and the fingers merged as in signoff/coquia.toml, and no row has been made on that netlist yet: every row moves to it when the datasheet is next made. The sign-off figures on that netlist are in the README. The spectroscopy sweep names its own netlist (model or extracted) in its CSV.
 
-Runs are named by their bench. A plain name is a bench of signoff/coquia.toml (benches/NAME.spice with its post script in measure/). A name that starts with "ds" is a deck of the datasheet's own configuration, datasheet/datasheet.toml (datasheet/NAME.spice, measured by `python3 -m datasheet.measure NAME`).
+Runs are named by their bench. A plain name is a bench of signoff/coquia.toml (benches/NAME.spice with its post script in measure/). A name that starts with "ds" is a deck of the datasheet's own configuration, datasheet/datasheet.toml (datasheet/NAME.spice, measured by `python3 -m datasheet.measure NAME`). The margins run is benches/margins.spice with its post script in measure/, run under datasheet/datasheet.toml. Each run belongs to a step of `make datasheet` (doc/datasheet.mk), one `signoff sim` with its own folder under build/datasheet, and the VCM range's rows name their step.
 
 | Run | What it runs |
 |---|---|
@@ -87,6 +87,7 @@ Runs are named by their bench. A plain name is a bench of signoff/coquia.toml (b
 | ds imbalance | CMRR at 100 kHz and 1 MHz with one electrode's spreading resistance and double layer scaled by 1 + x |
 | ds psrr | AC from the VDD pin to the differential output and to the output common mode |
 | ds thd | 100 kHz sine of a given peak, 30 µs, THD over the last two periods, without and then with a 50 mV common-mode tone in phase at the same frequency |
+| margins | saturation margin (\|Vds\| − vdss) of every device that must be saturated at the operating point, the input stage's own devices included |
 | ds states | supply power in each state, with the sequencer stepped by TCK and TCK low while each state is measured |
 
 ## Electrical characteristics
@@ -167,9 +168,22 @@ Min and max are taken over the five corners, each with the corner that sets it, 
 | Largest input peak at 100 kHz for −40 dBc THD, ss_cold | 20.3 | mV | ds thd, ss_cold, 5 amplitudes | E |
 | The same with a 50 mV common-mode tone, ss_cold | 20.3 | mV | ds thd, ss_cold, 5 amplitudes | E |
 
-The gain at 10 kHz stays within 46 to 54 V/V at every corner for VCM from 0.300 V (set by ff_hot) to 0.600 V (set by ss_cold), on the 50 mV steps of the ds response sweep. At ff_cold, ff_hot the range reaches an end of the sweep (0.05 to 0.85 V), so it may extend beyond it there.
+### VCM range
+
+| Condition at every corner | Lowest VCM (V) | Highest VCM (V) | Run | Netlist |
+|---|---|---|---|---|
+| Gain at 10 kHz within 46 to 54 V/V | 0.30 (ff_hot) | 0.60 (ss_cold) | ds response, step response, 5 corners, VCM 0.05 to 0.85 V in 50 mV steps | E |
+| Every device saturated (smallest margin above 0 mV) | 0.30 (end of the sweep) | 0.50 (ss_hot fails at 0.55 V, xin.xms1 −23.6 mV) | margins, step vcm_margins, 5 corners, VCM 0.30 to 0.60 V in 50 mV steps | S |
+| THD with the 50 mV common-mode tone, −40 dBc or better | 0.35 (ff_hot fails at 0.30 V, −26.7 dBc) | 0.50 (ss_cold fails at 0.55 V, −32.4 dBc) | ds thd, step vcm_thd, 5 corners, VCM 0.30 to 0.60 V in 50 mV steps | E |
+| THD with the 50 mV common-mode tone, −50 dBc or better | 0.40 (ff_hot fails at 0.35 V, −40.8 dBc) | 0.45 (ss_cold fails at 0.50 V, −48.2 dBc) | ds thd, step vcm_thd, 5 corners, VCM 0.30 to 0.60 V in 50 mV steps | E |
+
+At ff_cold, ff_hot the gain holds up to an end of the ds response sweep, so its own range may extend beyond it there.
 
 <!-- end generated part -->
+
+The electrode bias VCM sets the common mode of the input stage, and with it how the supply's headroom is shared out there. The sources S1 and S2 sit at VCM plus Mi's Vsg, which must leave Ms its knee under VDD, and the drains D1 and D2 sit at Md's Vgs, which must leave Mi its knee. The top of the range is set at the slow corners, where VDD is 1.08 V and the thresholds are highest. At 0.55 V Ms (xin.xms1 and xms2) leaves saturation at ss_cold and at ss_hot. Its replica M13 and the op-amp tail M31 in cfia_output share that headroom, and they leave saturation at ss_hot too and keep 1.1 and 5.0 mV at ss_cold. The bottom is set at ff_hot, where Md carries the most current. There Mi (xin.xmi1 and xmi2) keeps 66.6 mV at 0.35 V and 17.9 mV at 0.30 V (margins, step vcm_margins, schematic).
+
+The 50 mV common-mode tone moves the sources with it, so Ms needs room for the tone's crest and Mi for its trough on top of the operating point's margin. THD under the tone therefore holds over a narrower range than saturation does. At ss_cold, for example, Ms keeps 36.9 mV at 0.50 V and every device is saturated, and yet THD with the tone misses −50 dBc there. A system that biases the electrodes anywhere from 0.35 to 0.50 V meets the specification's −40 dBc with the tone at every corner, and the nominal 0.40 V is the lowest step of the −50 dBc range. Without the tone THD stays at −47.2 dBc or better over the whole sweep (ss_cold at 0.60 V, ds thd, step vcm_thd). The thd bench, whose window runs from 20 to 80 µs, gave the same THD with the tone to 0.01 dB at ff_hot with VCM at 0.35 V and at ss_cold with VCM at 0.50 V (`signoff sim crossings/crossings.toml thd --samples 0`, netlist E).
 
 The pad admittance is the current that the macro itself draws from each pad under the differential drive, over the pad's voltage, and leaves out the probe's own 2 pF. Its real part is negative at 1 MHz, because D2 swings about twice the input and couples back through the gate-drain capacitance of the input pair. It is harmless with electrodes of a few kΩ, and spreading resistances up to 100 kΩ a side gave no peaking and no ringing (ac and step benches at the five corners, schematic netlist, recorded in doc/design_notes.md). The two pads differ, since only INN's device sees the swing of D2 on its drain, so a system that relies on matched pad loading must allow for the difference.
 

@@ -59,6 +59,19 @@ CMRR at 1 MHz is now 104.1 dB with nominal devices (cmrr bench, tt, extracted). 
 
 These come from `signoff run signoff/coquia_input.toml` on the extracted netlist (capacitance only). The schematic gives 52.2° (ff_hot) to 70.4° (ss_cold) on the same bench. The planted fault tests/faults/tail_dummies_counted_in.patch draws MT with 38 conducting fingers, and LVS reports W=304 against W=320.
 
+**R1's straps in series with the gain.** Each S net reached R1 through one Metal3 strap 60 µm long and 0.4 µm wide from its Metal4 trunk, with the Mi sources and the Ms drains joined on the trunk, so R1's signal current ran through the strap, its Via3 and one Via2 cut on each head. That is about 59 Ω in series with R1's 1 kΩ on the kit's typical values, and the capacitance-only extraction can't see it. Magic's resistance extraction of the stage (crossings/straps.toml, `parasitics = "rc"` on cfia_input, the rest schematic) gave a gain at 10 kHz of 47.72, 47.69, 47.76, 47.61 and 47.50 V/V at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 49.95 V/V at tt with capacitance only.
+
+R1 now has Kelvin heads. The Ms drains run on nets of their own in the layout (S1F and S2F, with trunks at x = ∓88 µm), which meet the Mi side only on R1's heads. On each S head a Metal2 stub from the outer end of the head takes the Mi sources' strap (S1 or S2, at 5.5 µm below R1's centre), and a stub from the inner end takes the Ms drains' strap (6.7 µm below). The Mi branch carries the constant I0, so its strap adds only an offset, and the Ms strap is in series with a current source, so neither is a gain error. The head's own contacts and its five Via1 cuts carry R1's current, and R2's units have the same heads, so they cancel in R2/R1. The straps, from the kit's Magic values (typical, and the high-end corner whose vias are about twice the typical):
+
+| Path | Current | Made of | Typical (Ω) | High end (Ω) | Gain error |
+|---|---|---|---|---|---|
+| before: trunk to R1, a side | R1's | Metal3 60.3 by 0.4 µm, Via3, one Via2 a head | about 59 | about 105 | −5.4% at tt |
+| Mi sources to a head (S1, S2) | I0 | Metal3 62.2 by 0.4 µm (155 squares), one Via2 cut, Metal2 stub 1.5 µm | 13.7 + 9 + 0.7 = 23.4 | 16.0 + 20 + 0.8 = 36.8 | none, 1.2 mV of drop at tt, equal on both sides |
+| Ms drains to a head (S1F, S2F) | I0 + vin/R1 | Metal3 87.4 by 0.4 µm (218 squares), one Via2 cut, Metal2 stub 2.7 µm | 19.2 + 9 + 1.2 = 29.4 | 22.5 + 20 + 1.4 = 43.9 | none, in series with Ms |
+| head Metal2 between the two stubs | part of R1's | 1.2 by 0.37 µm, two heads in parallel a side | 0.14 a side | 0.17 a side | at most −0.03% |
+
+With the Kelvin heads the same resistance extraction gives 50.02, 49.79, 49.84, 50.16 and 50.00 V/V at tt, ss_cold, ss_hot, ff_cold and ff_hot (cfia_input with wiring resistance, the rest schematic), and with cfia_output and cfia_cmfb drawn and extracted the same way too, 49.89, 49.76, 49.72, 49.97 and 49.73 V/V. Both are inside the 48 to 52 V/V design target at every corner (`signoff sim crossings/straps.toml ac`, recorded again by make crossings in its straps step, doc/crossings.md). The capacitance-only ac bench gives 49.95 V/V at tt, as before. The `as=` of the S1 and S2 dummies were checked after the change: both diffusion areas (188.6 µm²) are still on Mi dummies.
+
 ## Output stage and CMFB (cfia_output, cfia_cmfb)
 
 **Op-amp tail in triode.** A tail mirrored from VBP had only 0.185 V at ss_cold against a 0.29 V knee (gm/gds of 1.8). The tail is now mirrored from VBN through a local PMOS diode at gm/ID 20 and L = 3 µm, which keeps 0.19 V against a 0.11 V knee at ss_cold.
@@ -76,6 +89,27 @@ These come from `signoff run signoff/coquia_input.toml` on the extracted netlist
 **CMFB tail in triode.** M41 shared VBP at gm/ID 5.5 and had −5 mV at ss_cold and −49 mV at ss_hot. It now has a local diode (M46, one VBN unit, into M47 at 50u/1u), and M41 is 100u/1u at gm/ID 18, which leaves it 95 mV at ss_hot (ac bench operating point, schematic).
 
 **Current budget.** The output stage draws 371 µA at tt against 350 µA, because of the local tail bias and the two pull-ups. The macro was then at 0.725 mW (power bench, tt, schematic). The repairs of the review's rows 15 to 19 (wider bias mirrors, the CMFB tail's diode, the cascode driver) later took it to 0.939 mW (power bench, tt, input stage extracted), against the limit of 1.2 mW.
+
+## Wells of the drawn blocks
+
+The kit's Magic extraction rules leave the n-well junctions out, and a well tied to a signal net carries that net's swing onto the substrate. After scripts/extracted.py (see "Run time of the extracted blocks"), scripts/wells.py measures every drawn NWell polygon (area and perimeter), finds the net that its taps reach through KLayout's connectivity and the layout's labels, and adds one capacitor per net from the net to VSS to Magic's own netlist (`make wells`, from `signoff extract layout/extract.toml`). A well on a net without a label stops the build. Every configuration that runs a drawn block names that netlist with its `extracted` key.
+
+The kit has no model of a plain n-well junction. Its isolation box (ddnwpsub in diodes.lib) models the junction of a lightly doped n-well to the same p-substrate, and we take its outer junction at zero extra spacing: 70.13 aF/µm² of area and 0.471 fF/µm of edge at zero bias. The area term is set by the substrate's doping, which is the same for both wells. The deep well's edge is deeper than a plain well's, so the edge term is likely high for a plain well. signoff takes only kit devices, resistors and capacitors in an extracted netlist, so the junction is a fixed capacitor at zero bias, its largest value. At the S nodes' 0.78 V (tt) the junction would be about 212 fF instead of 303 fF, so the netlist errs toward more S-node load, which lowers the input loop's margin and does not hide an imbalance, because the wells on S1 and S2 are drawn equal.
+
+| Block | Net | Wells | Area (µm²) | Perimeter (µm) | Added (fF) |
+|---|---|---|---|---|---|
+| cfia_input | S1 | Mi1's two pieces | 1890.02 | 360.80 | 302.6 |
+| cfia_input | S2 | Mi2's two pieces | 1890.02 | 360.80 | 302.6 |
+| cfia_input | VDD | Ms, M5, M6, MK5 | 878.02 | 218.08 | 164.4 |
+| cfia_output | SRP | M17's two pieces | 174.72 | 77.28 | 48.7 |
+| cfia_output | SRN | M14's two pieces | 174.72 | 77.28 | 48.7 |
+| cfia_output | ST | M21's two pieces | 174.72 | 77.28 | 48.7 |
+| cfia_output | net2 (op-amp tail) | four pieces of M32 and M33 | 185.03 | 117.44 | 68.3 |
+| cfia_output | VDD | replicas, tracking halves, loads, drivers, mirror | 4794.88 | 1075.84 | 843.3 |
+| cfia_cmfb | CTAIL | M42, M43 | 215.14 | 59.76 | 43.3 |
+| cfia_cmfb | VDD | M41, M47 | 327.31 | 106.40 | 73.1 |
+
+Each Mi piece of the cross-quad already had its own well with the same outline, so no ABBA group shares an inner well. With the wells and the Kelvin heads the drawn input stage gave pm_deg 61.8°, 70.5°, 66.7°, 54.9° and 52.7° at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 53.1° at ff_hot without them. Once scripts/extracted.py had dropped the floating resistor bodies, it gives 61.8°, 70.5°, 66.7°, 54.9° and 52.7° again (`signoff run signoff/coquia_input.toml`, SIGNOFF PASS).
 
 ## Bias (cfia_bias)
 
@@ -115,6 +149,12 @@ Note that the flow runs its own synthesis, which differs from rtl/cfia_seq.tcl (
 
 **Loop gain of unequal halves.** A differential probe that injects equal and opposite signals at both breaks of the input loop read a loop gain of 783 with −177° at 10 kHz (scratch, ss_cold), because the halves are not equal (D1 is a diode, D2 is not). The stability bench opens each break alone, solves the loop-gain matrix with the loading at the breaks, and takes the phase margin of the worst eigen-loop.
 
+**Run time of the extracted blocks.** With all three drawn blocks extracted, `signoff run signoff/coquia.toml` took 34.5 minutes on 8 cores (221 minutes of CPU, with other runs on the machine), against about 10 for the whole of CI's signoff before. The stability bench at ff_hot took 36 s on the schematic and 232 s extracted, and 38 s once the floating nodes were removed from the extracted netlists, with pm_output within 0.03° (scratch configurations). Magic leaves the poly body of every rppd unit as a node of its own that reaches nothing but capacitance, and signoff ties each to ground through 1e15 Ω: 88 of them in cfia_output, 8 in cfia_cmfb and 4 in cfia_input. Every operating point, and every AC run re-solves one, then crawled through gmin stepping. Tying them through 1 GΩ instead did not help. The kit's rppd model already holds each body's capacitance to the substrate (its ca and cp terms, 90 aF/µm² and 25 aF/µm, about 25 fF for a 0.5u by 260u unit against Magic's 27 to 32 fF), so scripts/extracted.py drops these nodes with every element on them. That removes 9.4, 241.9 and 256.6 fF from cfia_input, cfia_output and cfia_cmfb, of which 7.5, 182.1 and 215.1 fF are to VSS and so counted twice before, 0.6, 33.0 and 41.0 fF lie between two bodies, and 1.3, 26.8 and 0.6 fF couple a body to a wire above it, which is lost. Merging each device's parallel fingers into one device of ng fingers (their junction areas summed) was tried as well, because Magic extracts every finger as a device of its own (680 MOS devices in the three blocks against about 70 in their schematics). It halved the stability bench's time again (38 s against 86 s at ff_hot), but it moved pm_input at ff_hot from 52.55° to 51.41°, and at ss_cold the operating point of the ac, noise, thd, testpath and model benches then failed every stepping method (full `signoff run`, scratch netlists). The merge is therefore not used, and the extraction's own devices are simulated.
+
+**CI time.** With the floating bodies dropped and the fingers kept, a whole .ci/run on a clean clone took 36.5 minutes on 8 cores with nothing else running (190 minutes of CPU), over the 30 minutes aimed at, and passed. The README's main job (`make`, with the system bench at tt) and `signoff run signoff/coquia.toml` take most of it. The finger merge above would cut it, but not until it gives the same figures and converges at ss_cold.
+
+**Operating point of the R2 fault.** The first version of tests/faults/r2_three_units_short.patch shorted units 11, 12 and 15 of R2P (and their mirror images), and the ac bench's operating point then failed gmin and source stepping at tt and fell back to a transient one, which the bench refuses. The schematic with the same 23 units converged at once (gain 44.17 V/V). Shorting units 45, 46 and 49 instead converges, and gives 44.01 to 44.28 V/V over the five corners (ac bench, extracted). The cause was not traced. The fault is aimed at the gain row, so its catch must be a figure and not a refusal.
+
 ## Electrode impedance
 
 The pad admittance has a negative real part, because D2 couples back onto the input through the gate-drain capacitance of Mi2. We checked that a high electrode resistance can't make the amplifier peak or ring. The ac bench and the step bench (a 1 mV differential step with a 10 ns edge) ran with the spreading resistance RSPREAD at 1, 10 and 100 kΩ a side, at the five locked corners on the schematic netlist: `signoff sim crossings/crossings.toml ac step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at rspread=1e3,1e4,1e5`.
@@ -143,17 +183,38 @@ With CMC held at AC ground by a 1 F capacitor (a trial at tt, not kept), the sam
 
 ## Verilog-A model (model/)
 
-**Operating point solved again for every deck.** Each analysis solved its own operating point with gmin stepping, 5.7 s at tt for the whole macro, and one corner of the model bench took 86 s. The bench now saves the first operating point, turns it into `.nodeset` lines and starts every later deck from it, which brought the corner to 29 s.
+The model follows the macro's two stages. The input stage turns the voltage between the pads into a replica current, which the output stage's mirrors deliver into its virtual grounds (VGP, VGN), and the output stage's op-amp turns that current into the output voltage through R2 and C2. The model bench measures each stage on its own, at the corner that it runs, on the netlist that signoff hands it:
 
-**Two real poles merged.** A fit with two real poles drove them onto each other, because the response needs a complex pair (Q of 0.55 to 0.60). The model takes a natural frequency and a Q factor instead.
+| Run | Circuit | Drive | Read |
+|---|---|---|---|
+| transconductance | whole circuit, VGP and VGN held at the output common mode through 1 mΩ and an ammeter each, op-amp inputs on the held nets as in the macro | 1 V differential at the tissue, through the probe | current into VGP less current into VGN, over the pad voltage |
+| transresistance | whole circuit with its loops closed as in the macro | +1/2 A into VGP, −1/2 A into VGN, inputs at rest | differential output |
 
-**Bandwidth through the probe.** The macro's own response from the pads to the outputs has 2.81 MHz at tt, but through the probe it has 2.96 MHz, because the negative real part of the pad admittance lifts the probe's transfer by 2.6% near 3 MHz. Capacitive pads can't do that. The fit therefore runs the model once to get the probe's transfer as the model loads it, and fits the poles again to the transistors' response through the probe divided by that transfer. bw_ratio is then 0.999 to 1.001 at the five locked corners (model bench, cfia_input extracted).
+Both runs are one deck (model/decks/stages.spice), which wraps coquia_core with VGP and VGN as ports and keeps the rig's instance names, so the whole circuit's nodesets apply. It probes only ports and labelled nets, because the extracted blocks renumber their devices. The same holds for the powered-up check of every model deck, which reads the gate drive on O1 and O2, the supply current and the common modes instead of the replica currents. Each response is fitted with a gain and two poles from 10 kHz to 10 MHz, magnitude and phase alike. The product of the two stages must match the whole macro's gain at 10 kHz within 1%, or the bench stops, and at tt it matches within 0.01%. A real zero added to either section fitted to infinity, so the sections have none.
 
-**Pad capacitance from an interpolated current.** Interpolating the pad current on a logarithmic frequency axis biased the capacitances by 0.16%. The current is divided by ω before it is interpolated.
+The bandwidth is then compared on the whole macro behind the probe, model against transistors. At tt (model bench, cfia_input extracted, other blocks schematic) the product of the fitted stages has 2.87 MHz from the pads to the outputs, against 2.81 MHz in the same run's table of the transistors. Behind the probe the transistors reach 2.96 MHz, because the negative real part of the pad admittance lifts the probe's transfer near 3 MHz, and the model's capacitive pads give 2.86 MHz, so bw_ratio is 0.965. Over the five locked corners it is 0.942 (ff_cold) to 0.989 (ss_cold). A test case shows that moving one pair of poles by 20% moves bw_ratio to 0.8 or 1.2 through the same comparison code.
 
-**Noise of a Verilog-A source.** ngspice 45 gives .noise contributions from OSDI `white_noise` and `flicker_noise`: a one-source deck gave exactly the expected 200 nV/√Hz white and 10 µV/√Hz at 1 Hz.
+cmrr_db is the worst of 30 AC runs at 1 MHz, one for each seed of the cmrr bench. Each run takes the corner's header with the kit's mismatch sections and `.option seed=N`, exactly as signoff writes it for sample N, and starts from the nominal operating point as a nodeset. At tt the runs give the cmrr bench's own AC figures (89.65 and 90.74 dB for samples 1 and 2, and 85.64 dB for sample 28, the worst). One corner of the bench took 121 to 172 s of CPU time on one core over two five-corner runs, of which the 30 samples took 87 s at tt and 103 s at ff_hot in the first.
 
-**CMRR sample away from tt.** The model's CMRR at every corner is that of tt's worst cmrr sample, run as an AC at that corner. It was first sample 19 (83.70 dB at tt, equal to the cmrr bench's sample 19). Once the system and every other bench took the routed sequencer, whose netlist has other cells than the synthesised one, seed 19 gave 116 dB: ngspice draws the mismatch of every device in netlist order, and the sequencer comes before the analog blocks, so a different set of cells shifts every draw. The 30 samples of the cmrr bench at tt were run again (`signoff sim signoff/coquia.toml cmrr --corner tt --samples 30`, cfia_input extracted, sequencer routed): the worst is sample 28 at 85.63 dB, and the model bench now runs seed 28, which gives 85.64 dB at tt. Any change to any block picks new samples, so this seed must be found again after one. Note that away from tt the seed is one sample, not the worst of that corner.
+1. **The bandwidth row could not fail.** The first model had one pair of poles for the whole macro, and its fit scaled the natural frequency until the model's −3 dB point behind the probe equalled the transistors'. bw_ratio was 0.999 to 1.001 at every corner by construction, while the 1 MHz and 10 MHz figures, which were not fitted, disagreed. The fix is the stage fit above, which never looks at the macro's −3 dB point.
+
+2. **A seed written into the bench.** cmrr_db was once the CMRR of tt's worst sample (seed 19, then 28), run at every corner. ngspice deals the mismatch draws to the devices in netlist order, so the routed sequencer's cells alone moved seed 19 from 83.70 to 116 dB. The bench now runs all 30 seeds itself, so a change in any block picks its own worst sample, and away from tt the figure is that corner's worst, not one tt sample (ss_cold sample 3 at 79.69 dB, ff_hot sample 26 at 82.60 dB).
+
+3. **Device names inside drawn blocks.** The powered-up check read the replica currents from xm13 and xm16 inside cfia_output, which extraction renumbers once that block is drawn. The model decks now read only ports and labelled nets (O1, O2, VDD, OUTP, OUTN, INP, INN).
+
+4. **Fit band past the sweep's points.** The first stage fit at tt stopped with "the response does not cover 10 kHz to 1e+07 Hz", because ngspice's `dec 20` points from 1 kHz do not land on 10 MHz (9.42 and 10.58 MHz). The fit now requires only that the sweep reaches 10 MHz.
+
+5. **Transistor tables overwritten.** The model's deck wrote ac_dm.txt like the whole-circuit deck, so the transistors' tables in the run folder were the model's after the bench finished. Each deck now writes under its own prefix.
+
+6. **Operating point solved again for every deck.** Each analysis solved its own operating point with gmin stepping, 5.7 s at tt for the whole macro, and one corner of the first bench took 86 s. The bench saves the first operating point, turns it into `.nodeset` lines and starts every later deck from it, including the stage runs and the 30 mismatch samples.
+
+7. **Two real poles merged.** A fit of the whole macro with two real poles drove them onto each other. Each section therefore takes a natural frequency and a Q factor, and the output stage's Q of about 0.25 is two real poles (2.9 and 42 MHz at tt).
+
+8. **Pad capacitance from an interpolated current.** Interpolating the pad current on a logarithmic frequency axis biased the capacitances by 0.16%. The current is divided by ω before it is interpolated.
+
+9. **Sweep level.** The spectroscopy sweep drove the thesis's 10 µA, which puts 24.6 mV peak on the inputs at 1 kHz on healthy tissue, past the −40 dBc THD of the transistors. It now drives 5 µA (12.3 mV peak) and refuses an excitation whose peak over both tissues, the calibration resistor and the sweep's frequencies is above the smallest largest input for −40 dBc in the datasheet's generated table. That figure is read from the committed datasheet, not typed in, and today it is 20.3 mV (ds thd, ss_cold). The ds thd runs cover tt and ss_cold only. The committed record of the spectroscopy sweep comes from the recipe of `make sweep` run on its own, because make's layout prerequisite in this tree also names the cfia_output and cfia_cmfb layouts, which are not drawn yet. At 1 MHz on healthy tissue it gives −6.00% and −29.5° with the nominal gain on the model against −5.80% and −30.1° on the transistors (bench sweep, tt, cfia_input extracted).
+
+ngspice 45 gives .noise contributions from OSDI `white_noise` and `flicker_noise`: a one-source deck gave exactly the expected 200 nV/√Hz white and 10 µV/√Hz at 1 Hz.
 
 ## Datasheet runs (datasheet/)
 
@@ -161,7 +222,146 @@ With CMC held at AC ground by a 1 F capacitor (a trial at tt, not kept), the sam
 
 **VCM sweep.** A DC sweep of VCM lost its operating point at ss_cold and was dropped for AC runs at 50 mV steps. At ss_cold with VCM at 0.90 V the operating point came out NaN and the AC run stopped, so the sweep ends at 0.85 V.
 
-**Gain above the VCM range.** At ss_cold the 10 kHz gain rises to 53.8 V/V with VCM at 0.60 V, 64.9 V/V at 0.65 V and 112 V/V at 0.70 V (ds response, netlist E). The cause was not traced. The likely one is the headroom of the input pair and the feedback pair, which shrinks as VCM rises. The datasheet gives 0.30 to 0.60 V as the range of VCM over which the gain holds at every corner. The system's bias is 0.4 V, and no row covers VCM above 0.50 V.
+**Gain above the VCM range.** At ss_cold the 10 kHz gain rises to 53.8 V/V with VCM at 0.60 V, 64.9 V/V at 0.65 V and 112 V/V at 0.70 V (ds response, netlist E). The cause was not traced. The likely one is the headroom of the input pair and the feedback pair, which shrinks as VCM rises. The gain alone holds at every corner from 0.30 to 0.60 V, but that is not the range in which the macro can be used (next note). The system's bias is 0.4 V, and no row covers VCM above 0.50 V.
+
+**VCM range under the common-mode tone.** With the 50 mV common-mode tone, THD of the 6.36 mV signal is −26.7 dBc at ff_hot with VCM at 0.30 V, where Mi keeps 17.9 mV of margin and the tone's trough takes it, and −32.4 dBc at ss_cold with VCM at 0.55 V, where Ms is 11.5 mV out of saturation on the tone's crest (ds thd, step vcm_thd, and margins, step vcm_margins). At ss_hot with 0.55 V, Ms is 23.6 mV out and the replica M13 and the op-amp tail M31 leave saturation too. The datasheet therefore states 0.35 to 0.50 V for −40 dBc or better, and 0.40 to 0.45 V for −50 dBc. The two ends are set by the same input stage at opposite corners (Mi's headroom above D1 at ff_hot, Ms's below VDD at ss_cold), so a change of Mi's Vsg shifts the window rather than widening it. Passing 0.55 V would need about 24 mV more for Ms at ss_cold, which means a wider Ms and replicas, more Ms noise and a new input-stage layout, so no circuit was changed. Note that the crossings' thd row has `samples = 30`, so a nominal run of it needs `--samples 0`.
 
 **Shorter THD runs.** Over 10 to 30 µs the THD agreed with the thd bench's 20 to 80 µs window within 0.01 dB at tt, with and without the common-mode tone, so the datasheet's THD runs stop at 30 µs.
 
+
+## CMFB layout (cfia_cmfb)
+
+The CMFB block is drawn by layout/cfia_cmfb.tcl (`make build/layout/cfia_cmfb.gds`, picture rendered by `make doc/cfia_cmfb_layout.png`) and signed off on its own by signoff/coquia_cmfb.toml. The block is a mirror image about x = 0, with the OUTP side on the left and the OUTN side on the right. From the bottom up it holds the two averaging strings, CAP and CAN, M46, the loads M44 and M45, the error pair M42 and M43, and the tail row of M41 and M47. Every device sits in its own guard ring, and every device keeps its schematic finger width. Metal4 trunks join the rows. The nets that carry the output common-mode tone have mirrored trunks (OUTP and OUTN at x = ∓9.5 µm, AVG at both ±5.5 µm, CMC and M43's drain at ∓2.5 µm), and CTAIL has one on the axis.
+
+| Group | How it is drawn |
+|---|---|
+| RAP, RAN | eight straight 0.5u by 260u units in two arrays of four, one on each side of the axis, ordered P N N P and N P P N, so both strings share a centroid. Each string snakes from OUTP or OUTN through its units to AVG. The AP1/AN1 and AP3/AN3 straps run below the arrays, and AP2 and AN2 run above, where they cross the axis by swapping tracks as in the input stage's lower Mi row |
+| CAP, CAN | one 10u by 10u cap_cmim each at x = ∓7.5 µm. The top plate (TopMetal1) reaches down to the OUTP or OUTN trunk, and the bottom plate (Metal5) to an AVG trunk |
+| M46 | four 8u fingers on the axis, with a dummy at each end |
+| M44, M45 | one diffusion with a dummy at each end, M44's two fingers around CMC on the left and M45's two around its drain on the right |
+| M42, M43 | two-finger pieces around shared drains, ordered A B B A B A A B (A is M42), with a dummy at each end. Both centroids lie on the axis, and the row has its own n-well on CTAIL |
+| M41, M47 | one diffusion of 5u fingers with a dummy at each end, 10 fingers of M41, the 10 of M47 and 10 more of M41, so the tail mirrors its diode about the axis |
+
+The units are drawn straight, so the schematic keeps its four 260u units a string, and the strings set the block's height. Folding each unit into two series units of 130u would take about 130 µm off the height, but needs a schematic change and was not done.
+
+**Wells.** The pair's n-well is on CTAIL, which carries the output common-mode tone through M42's gate. It is one well, symmetric about the axis, so both halves have the same outline. The figures below were measured on the drawn NWell polygons of build/layout/cfia_cmfb.gds.
+
+| Well | Net | Devices | Size (µm) | Area (µm²) | Perimeter (µm) |
+|---|---|---|---|---|---|
+| pair | CTAIL | M42, M43 | 17.78 by 12.10 | 215.14 (107.57 a half) | 59.76 (29.88 a half) |
+| tail | VDD | M41, M47 | 46.10 by 7.10 | 327.31 | 106.40 |
+
+Its zero-bias capacitance is 43.3 fF (15.1 fF of area and 28.2 fF of edge), which scripts/wells.py adds to the extracted netlist (see "Wells of the drawn blocks"). With it, pm_deg was 76.44°, 77.05°, 75.89°, 75.41° and 73.66° at tt, ss_cold, ss_hot, ff_cold and ff_hot, 0.3° above the run without the well below, and with the netlist of scripts/extracted.py (see "Run time of the extracted blocks") it is 76.41°, 77.03°, 75.87°, 75.39° and 73.64° (`signoff run signoff/coquia_cmfb.toml`, SIGNOFF PASS).
+
+**Wiring capacitance.** The extraction (capacitance only, `signoff extract signoff/coquia_cmfb.toml`) gives 454.6 fF of wiring. The mirrored nets come out equal:
+
+| Nets | Total (fF) | To VSS (fF) |
+|---|---|---|
+| OUTP, OUTN | 8.23, 8.23 | 4.10, 4.10 |
+| AP1, AN1 | 1.60, 1.60 | 0.84, 0.84 |
+| AP2, AN2 | 1.99, 1.99 | 0.68, 0.66 |
+| AP3, AN3 | 1.21, 1.21 | 0.51, 0.51 |
+| CMC, M43's drain | 19.04, 19.38 | 3.28, 3.52 |
+
+AVG couples 3.82 fF to each output. Magic puts the whole diffusion area of CTAIL, VDD and VSS on one fully tied dummy each, where the junction has no bias across it, and every drain finger of M42 and M43 keeps the same 1.9 pm².
+
+**Failures met.** The first draft failed DRC in four rules and LVS on one port (`signoff run signoff/coquia_cmfb.toml --only drc,lvs`).
+
+- VDD was open. The tail row's VDD strap and the gate track of its dummies were two pieces that shared only a label. Two VDD trunks at ±20 µm now join them.
+- The gate pads below the 0.5u fingers of M42 and M43 had 0.081 µm² of Metal2 against the 0.144 µm² of M2.d. Each pad is now extended downward to 0.28 by 0.83 µm.
+- The load row's straps ran below the row, and their stubs passed the lower gate pads closer than M2.b's 0.21 µm. The straps now cross the 2u fingers themselves, VSS 0.5 µm below the centre and CMC and M43's drain 0.5 µm above it.
+- With the eight units in one array, the inner units' tap vias sat 0.11 µm from the crossing's vias (V2.b). The two arrays of four put them 1.53 µm from the axis, 0.53 µm clear.
+- VBP has no device in this block, and its lone label pad was under M3.d's area. It now sits on a 1 µm square of Metal3, and LVS matches the port as unconnected, as in the schematic.
+
+**Results.** DRC with the kit's KLayout deck finds no error, and LVS matches the schematic. The drawn area is 17,209 µm² (46.1 by 373.3 µm). The cmfb_loop bench runs the extracted block with cfia_bias, cfia_input and cfia_output as schematics. It drives the input stage through the probe model at rest, with VCM at 0.4 V through 100 Ω and 2 pF on each output. It puts the macro's estimated wire loads on the nets between the blocks, closes every other loop as the macro does, and opens the CMFB loop at CMC with a series voltage run and a shunt current run. Its post script refuses a run that is not in the powered-up state.
+
+| Corner | pm_deg | Crossover (MHz) | Loop gain at 1 kHz (dB) | Output CM error (mV) | CTAIL (mV) | pm_deg, schematic |
+|---|---|---|---|---|---|---|
+| tt | 76.13 | 20.28 | 39.81 | 3.32 | 767 | 76.39 |
+| ss_cold | 76.74 | 15.09 | 41.59 | 2.04 | 815 | 77.01 |
+| ss_hot | 75.58 | 15.62 | 40.75 | 2.94 | 768 | 75.85 |
+| ff_cold | 75.11 | 26.62 | 39.88 | 3.91 | 744 | 75.46 |
+| ff_hot | 73.36 | 25.92 | 38.92 | 5.32 | 701 | 73.71 |
+
+The extracted figures come from `signoff run signoff/coquia_cmfb.toml` (SIGNOFF PASS), and the schematic ones from `signoff sim signoff/coquia_cmfb.toml cmfb_loop --schematic`. The schematic's 73.71° at ff_hot is close to the 73.7° that the stability bench gives for the whole macro. With VCM at 0.35 and 0.50 V the extracted block gives 77.11° and 75.36° at ss_cold and 73.84° and 72.67° at ff_hot (`--at vcm=...`, one run each). No mismatch samples and no resistance extraction were run on this block.
+
+## Output stage layout (cfia_output)
+
+The output stage is drawn by layout/cfia_output.tcl with the kit's Magic generators and the shared procedures of layout/draw.tcl (`make build/layout/cfia_output.gds`, picture in doc/cfia_output_layout.png), and is signed off on its own by signoff/coquia_output.toml. It is built like the input stage, in rows of devices, each in its own guard ring, with Metal3 straps and gate tracks across each row and Metal4 trunks joining the rows. The VGN half (SRN, VGN, DP, OUTP) is on the left of the axis and the VGP half (SRP, VGP, DN, OUTN) on the right, so every pair of nets that carries the input common-mode tone is a mirror image, and each net of the tone that has no partner (ST, STD, CAS, RM, CMD, the tail net2) has equal wiring on both halves. From top to bottom the rows are:
+
+| Row | Devices | Arrangement |
+|---|---|---|
+| replicas | M13, M16, M19, M20 | M13 and M16 share one diffusion of 10u fingers: M13's single finger at the left end, M16's at the right, and alternating pairs between. The tracking halves keep their 55u/6 fingers (9.17u) in two 6-finger pieces at the row ends, gates O2 O1 O1 O2 O2 O1. |
+| cascodes (two rows) | M14, M17, M21 | cross-quad of 6-finger pieces, M14 and M17 swapping sides between the rows, M21 on the axis, each piece in its own well on its source |
+| sinks (two rows) | M22, M23, M24 | pairs around shared drains, M24 M22 M23 above and M23 M22 M24 below |
+| R2 | R2P, R2N | 52 R1 units in one row, interleaved |
+| op-amp bias | M27, M29, M28 | the tail's diode on the axis, a pull-up each side |
+| tail (two rows) | M31 | 27 fingers a row |
+| input pair (two rows) | M32, M33 | cross-quad of 3-finger pieces, each in its own well on the tail |
+| cascode driver mirror | MA3, MA4 | pairs ordered ZD Z Z ZD ZD Z Z ZD |
+| loads | M34, M35, M34B, M35B | one diffusion, dummy M35B M35 M35 M34 M34 M34 M34 M35 M35 M34B dummy |
+| drivers (two rows) | M36 to M39 | OUTP's drivers left, OUTN's right |
+| VBN mirrors | M30, MFS, MAT | one diffusion, M30 MFS MAT MFS M30 |
+| cascode driver | MA1, MA2, MF | MA1 and MA2 side by side on the axis |
+| Miller resistors | RZP, RZN | two R1 units a side |
+| CM sense | RDP, RDN | each 240u resistor as eight 30u units, CMD at the inner ends |
+| capacitors | C2N, CCP, CZ, CCN, C2P | CZ on the axis, C2 in two units a side |
+
+R2P and R2N are 52 units of R1's rppd (the same generator call, w 2 l 7.45 bar 0 guard 1), each with R1's heads (five Via1 cuts from the generator, then one Via2 cut onto Metal3). The left half of the row runs P N N P and the right half is its mirror image N P P N. R2P runs from its OUTP head at the left end to its VGP head at the right end, and R2N from OUTN at the right end to VGN at the left end, so unit k of R2N is the mirror image of unit k of R2P. Links between neighbours run on the heads, the links over two units of the other resistor run 1 µm inward over the bodies, and the two links that cross the axis step over each other (R2P on Metal4, R2N on Metal2, each with two four-cut vias). The OUT and VG ports are labelled on the Metal3 of their heads, which makes these the Kelvin points of R2. The cascodes and sinks reach the VG head on the VG trunk, which drops onto the head through a 3 by 3 Via3 array. The op-amp gate (AMP_P, AMP_N) has a strap of its own that ends under the VG trunk 5 µm below the head, where the top cell joins it to VG. The drivers and both capacitors reach the OUT head on the 2 µm OUT trunk. OUTP and OUTN cross to their C2, which sits with its VG, on TopMetal1 at two heights.
+
+Besides the ports, the layout labels the inner nets SRP, SRN, ST, STD, DP, DN, net1, net2, Z, ZD and ATAIL on their Metal4 trunks, so a bench can probe them. VCM enters the block's port list but no device, so its port is a lone labelled Metal3 pad.
+
+**Replicas counted twice.** The first cut copied the two-row pattern of cfia_input's Ms row, which there holds four devices. With only M13 and M16 it drew each twice, and LVS reported W=220 against W=110. The replicas are now one row. Each has 11 fingers, so no single row makes an exact centroid that is also a mirror image. Alternating pairs between M13's single finger at the left end and M16's at the right put the two centroids 0.09 finger pitch apart. The tracking halves can't use the 10u finger, because 55u is 5.5 of them, and their schematic finger is kept, for the reason given in "Finger width moves the tail current" above. Their centroids are a third of a finger pitch apart.
+
+**Shorted gate tracks in the cross-quad.** LVS reported AMP_P and AMP_N shorted. In the lower row of the input pair, each gate net has its piece on the far side from its trunk, so the two tracks at one level overlapped. The lower row takes two levels for the gates and two for DP and DN.
+
+**Metal2 area.** DRC reported 108 M2.d errors. The lower gate contacts of the 0.5 µm devices (cascodes and input pair) and the heads of RD's 0.5u units carry less than 0.144 µm² of Metal2. Each gets a Metal2 pad of its own, which leaves the generator's calls as they are. The lone VCM pad was too small as well.
+
+**Capacitors in units.** The generator draws a cap_cmim of at most 30u a side, so C2P and C2N (37.4u by 37.4u) are two units of 26.45u each, 1399.2 µm² against 1398.8 µm² (0.03%), with 62 µm more edge, about 12 fF (0.55%) more. CC (28u) and CZ (30u) are one unit each. RDP and RDN are drawn as 16 units of 30u a side. LVS merges parallel capacitors and series resistors, so the schematic is unchanged.
+
+### Strap resistance
+
+The table gives each strap from the kit's Magic values (Metal3 and Metal4 88 mΩ/sq, 9 Ω a Via2 or Via3 cut), and at the worst-case metal corner by hand (103 mΩ/sq, 20 Ω a cut). The last column is the one-off run with `parasitics = "rc"` on the cell (a scratch copy of signoff/coquia_output.toml, resistance between the nodes of the extracted netlist). Magic puts the rppd terminal under the head's contacts, so its figures include the head itself (13.42 Ω from the unit to its Metal3, almost all of it the Via2 cut). The head is part of each unit, in R2 as in R1, so it cancels in the ratio R2/R1.
+
+| Strap | Drawn | Typical (Ω) | Worst (Ω) | rc run (Ω) |
+|---|---|---|---|---|
+| OUT head to OUT port, each side | 0.6 µm of 1 µm Metal3 | 0.05 | 0.06 | 13.42 with the head |
+| VG head to VG port, each side | 0.6 µm of 1 µm Metal3 | 0.05 | 0.06 | 13.42 with the head |
+| R2 link between neighbours (12 a side) | 6.2 squares of Metal3 | 0.55 | 0.64 | 27.29 with two heads |
+| R2 link over two units (12 a side) | 23.6 squares of Metal3 | 2.08 | 2.43 | 28.73 with two heads |
+| R2 link across the axis (1 a side) | 10 squares, two four-cut vias | 5.38 | 11.03 | 31.98 with two heads |
+| all links of one R2 | | 36.9 | 47.9 | 26.85 a link more than the heads alone |
+| VG port to the cascode drains | VG trunk and the cascode rows' straps | 15.4 | 23.8 | 17.1 (VGN), 17.5 (VGP) |
+| VG port to the sink drains | | | | 18.7 |
+| AMP_P port to the op-amp gates | | | | 26.2 |
+| OUT port to the NMOS driver drains | 140 µm of 2 µm Metal4, one Via3 cut, 49 µm of 0.4 µm Metal3 | 27.2 | 42.3 | 23.3 |
+| OUT port to the PMOS driver drains | | | | 25.4 |
+
+The straps between R2's Kelvin points and its ports are under 0.1 Ω a side. The links inside R2 add 36.9 Ω to each side alike, which raises R2 by 0.14%. R1's own link through RM is of the same kind. The cascode, sink and gate straps carry no R2 current in series with the ratio (the cascode and sink are current sources, and the gate draws none). The driver straps do carry R2's current, 23 to 25 Ω between the drivers and the OUT port in the rc run, well above the 2 Ω that Coquia architecture, "Revision 3: the drawn macro", asks of R2's straps. They lie inside the op-amp's loop and outside R2's Kelvin points, so they raise the loop's output resistance rather than the gain. The rc run, with the resistance of every strap, gives 2° more margin than the capacitance-only run. Moving the drivers next to R2's OUT heads, or joining them on a wide TopMetal1 strap, would bring them down. This is left open.
+
+### Wells on signal nets
+
+Each piece has its own well, and the outlines on both halves are equal (from the drawn NWell polygons of build/layout/cfia_output.gds). scripts/wells.py adds them to the extracted netlist (see "Wells of the drawn blocks").
+
+| Net | Wells | Each (µm², µm) | Total area (µm²) | Total perimeter (µm) |
+|---|---|---|---|---|
+| SRP | two M17 pieces | 87.36, 38.64 | 174.7 | 77.3 |
+| SRN | two M14 pieces | 87.36, 38.64 | 174.7 | 77.3 |
+| ST | two M21 pieces | 87.36, 38.64 | 174.7 | 77.3 |
+| net2 (op-amp tail) | four pieces of M32 and M33 | 46.26, 29.36 | 185.0 | 117.4 |
+
+At the junction values of "Wells of the drawn blocks" these are 48.7 fF on each of SRP, SRN and ST and 68.3 fF on the tail. With them in, pm_deg was 66.64°, 67.89°, 66.65°, 65.37° and 63.39° at tt, ss_cold, ss_hot, ff_cold and ff_hot, within 0.05° of the table below, and with the netlist of scripts/extracted.py (see "Run time of the extracted blocks") it is 66.68°, 67.94°, 66.70°, 65.40° and 63.42° (`signoff run signoff/coquia_output.toml`, SIGNOFF PASS).
+
+### Results
+
+DRC is clean, LVS matches, and the drawn area is 92,404 µm², six times the 0.015 mm² of the budget. The capacitor row sets the width (226 µm) and the 20 rows the height (410 µm). The output_loop bench drives the input stage (schematic) through the probe model at rest, with cfia_bias and cfia_cmfb as schematics, 2 pF and the CMFB's sense network on each output, and every other loop closed. It opens the op-amp's differential loop at AMP_P and AMP_N against VGP and VGN and takes the worst eigen-loop of the double injections.
+
+| Corner | pm_deg | crossover (MHz) | pm_deg, rc run | output CM − VCM (mV) | VG (mV) |
+|---|---|---|---|---|---|
+| tt | 66.6 | 40.1 | 68.7 | 3.3 | 391 |
+| ss_cold | 67.9 | 30.6 | 69.8 | 2.0 | 393 |
+| ss_hot | 66.7 | 31.2 | 68.7 | 2.9 | 400 |
+| ff_cold | 65.4 | 51.8 | 67.6 | 3.9 | 385 |
+| ff_hot | 63.4 | 50.6 | 65.7 | 5.3 | 398 |
+
+The first columns come from `signoff run signoff/coquia_output.toml` (output_loop bench, extracted netlist with capacitance only), and the rc column from the scratch run with `parasitics = "rc"`. The schematic gives 67.3° (ff_hot) to 71.8° (ss_cold) on the same bench, so the extracted wiring costs about 4° and lowers the crossover by about 10%.
