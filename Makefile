@@ -11,8 +11,9 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells layout wells layout-png check test signoff signoff-input signoff-output signoff-cmfb crossings clean
 
+# a first look at the gain and bandwidth; the whole run is make check
 all: cells seq-routed wells
-	signoff sim signoff/coquia.toml system --corner tt
+	signoff sim signoff/coquia.toml ac --corner tt
 
 include rtl/seq.mk
 include tb/tb.mk

@@ -29,6 +29,6 @@ save v(outp) v(outn) v(xrig.vdd) v(xrig.test)
 save v(xrig.xdut.xcore.inp) v(xrig.xdut.xcore.inn)
 save v(xrig.xdut.xcore.xtest.pad_gate_p) v(xrig.xdut.xcore.xtest.pad_gate_n)
 save v(xrig.xdut.xcore.xtest.tone_gate) v(xrig.xdut.xcore.xtest.short_gate)
-tran 10n 250u 0 20n
+tran 10n 250u 0 50n
 wrdata system.txt v(outp) v(outn) v(xrig.vdd) v(xrig.test) v(xrig.xdut.xcore.inp) v(xrig.xdut.xcore.inn) v(xrig.xdut.xcore.xtest.pad_gate_p) v(xrig.xdut.xcore.xtest.pad_gate_n) v(xrig.xdut.xcore.xtest.tone_gate) v(xrig.xdut.xcore.xtest.short_gate)
 .endc

@@ -96,7 +96,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, synthesises, places and routes the sequencer, draws and extracts the drawn blocks and runs the system bench at tt, printing its results |
+| `make` | netlists the schematics, synthesises, places and routes the sequencer, draws and extracts the drawn blocks and runs the ac bench at tt, printing the gain and bandwidth |
 | `make check` | what CI runs after `make`: builds everything from source, runs pytest, runs `signoff run` on signoff/coquia.toml, signoff/coquia_input.toml, signoff/coquia_output.toml and signoff/coquia_cmfb.toml and prints signoff/pending |
 | `make layout`, `make layout-png` | draws cfia_input, cfia_output and cfia_cmfb with Magic into build/layout and renders doc/CELL_layout.png |
 | `make wells` | Magic's extracted netlist of each drawn block with its n-well capacitances added (build/wells), which every configuration simulates |
