@@ -3,7 +3,7 @@ export DESIGN_NAME = cfia_seq
 export DESIGN_NICKNAME = cfia_seq
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(SEQ_ROOT)/rtl/cfia_seq.sv
+export VERILOG_FILES = $(SEQ_ROOT)/rtl/cfia_seq.sv $(SEQ_ROOT)/rtl/cfia_lo.sv
 export SDC_FILE = $(SEQ_ROOT)/flow/cfia_seq.sdc
 export SEQ_SDC = $(SEQ_ROOT)/flow/cfia_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
@@ -29,6 +29,9 @@ export PLACE_DENSITY = 0.6
 # budgets see the tree's latency.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SEQ_ROOT)/flow/post_cts.tcl
+
+# the LO nets stay out of port buffering
+export PRE_GLOBAL_PLACE_TCL = $(SEQ_ROOT)/flow/pre_place.tcl
 
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8

@@ -2,7 +2,7 @@
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/cfia_seq/base
 FLOW_SOURCES := flow/config.mk flow/cfia_seq.sdc flow/make_tracks.tcl flow/fastroute.tcl \
-	flow/post_cts.tcl flow/final_corners.tcl flow/run.sh rtl/cfia_seq.sv
+	flow/pre_place.tcl flow/post_cts.tcl flow/final_corners.tcl flow/run.sh rtl/cfia_seq.sv rtl/cfia_lo.sv
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 
 .PHONY: flow flow-figures seq-routed

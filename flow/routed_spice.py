@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-from scripts.seq_to_spice import PORTS, SUPPLIES, NetlistError, kit_cells, write_subckt
+from scripts.seq_to_spice import (FLOP_OUTPUTS, PORTS, SUPPLIES, NetlistError, check_flop_outputs,
+                                  kit_cells, write_subckt)
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
 
@@ -102,6 +103,14 @@ def convert(text, cells, directions, top):
     for net, sources in drivers.items():
         if len(sources) > 1:
             raise NetlistError(f"net {net} has several drivers: {', '.join(sources)}")
+
+    flop_ports = {port: port.upper() for port in ports if port.upper() in FLOP_OUTPUTS}
+    pins_on = {}
+    for name, master, connections in instances:
+        for pin, net in connections.items():
+            if net in flop_ports:
+                pins_on.setdefault(flop_ports[net], []).append((name, master, pin, directions[master].get(pin)))
+    check_flop_outputs(pins_on)
 
     lines = []
     dropped = {}

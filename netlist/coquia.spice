@@ -17,7 +17,8 @@ xcore VDD VSS INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN
 + O1 O2 G1 G2 VGP VGN AMP_P AMP_N CMC_OUT CMC_IN CMD_OUT CMD_IN CAS_OUT CAS_IN
 xbias VDD VSS VBN VBP cfia_bias
 xtest VDD VSS INP_PAD INN_PAD TONE_P TONE_N VCM TEST PAD_REQ TONE_REQ SHORT_REQ INP INN cfia_testnet
-xseq TEST TCK PAD_REQ TONE_REQ SHORT_REQ VDD VSS cfia_seq
+* DCLK, DEMOD and POL are held low until the demodulator is wired in
+xseq TEST TCK VSS VSS VSS PAD_REQ TONE_REQ SHORT_REQ LO_I LO_IB LO_Q LO_QB VDD VSS cfia_seq
 xin VDD VSS INP INN VBN O1 O2 RM G1 G2 cfia_input
 xout VDD VSS O1 O2 VCM VBN VBP CMC_IN OUTP OUTN VGP VGN AMP_P AMP_N CMD_OUT CMD_IN RM CAS_OUT CAS_IN cfia_output
 xcmfb VDD VSS OUTP OUTN VCM VBN VBP CMC_OUT cfia_cmfb
@@ -36,4 +37,8 @@ xw_vcm VCM VSS cparasitic c=100f
 xw_pad PAD_REQ VSS cparasitic c=10f
 xw_tone TONE_REQ VSS cparasitic c=10f
 xw_short SHORT_REQ VSS cparasitic c=10f
+xw_lo_i LO_I VSS cparasitic c=10f
+xw_lo_ib LO_IB VSS cparasitic c=10f
+xw_lo_q LO_Q VSS cparasitic c=10f
+xw_lo_qb LO_QB VSS cparasitic c=10f
 .ends coquia_core

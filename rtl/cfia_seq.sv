@@ -2,13 +2,21 @@
 // TEST low resets every register asynchronously to NORMAL. Once TEST is high, two TCK
 // edges pass it through a reset synchroniser, the third edge enters TONE, and every
 // further edge steps GAP, SHORT, GAP, TONE and so on. Each request is a register output,
-// so none can glitch.
+// so none can glitch. The block also holds the demodulator's LO (cfia_lo), which runs
+// on DCLK, asynchronous to TCK.
 module cfia_seq (
     input  logic test,
     input  logic tck,
     output logic pad_req,
     output logic tone_req,
-    output logic short_req
+    output logic short_req,
+    input  logic dclk,
+    input  logic demod,
+    input  logic pol,
+    output logic lo_i,
+    output logic lo_ib,
+    output logic lo_q,
+    output logic lo_qb
 );
 
   logic [1:0] sync;
@@ -53,5 +61,15 @@ module cfia_seq (
       end
     end
   end
+
+  cfia_lo lo (
+      .dclk(dclk),
+      .demod(demod),
+      .pol(pol),
+      .lo_i(lo_i),
+      .lo_ib(lo_ib),
+      .lo_q(lo_q),
+      .lo_qb(lo_qb)
+  );
 
 endmodule

@@ -5,7 +5,7 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 set output build/seq/cfia_seq.json
 if {[info exists ::env(SEQ_JSON)]} { set output $::env(SEQ_JSON) }
 
-read_slang rtl/cfia_seq.sv
+read_slang rtl/cfia_seq.sv rtl/cfia_lo.sv
 hierarchy -check -top cfia_seq
 synth -top cfia_seq -flatten
 

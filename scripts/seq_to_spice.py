@@ -6,8 +6,14 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ["TEST", "TCK", "PAD_REQ", "TONE_REQ", "SHORT_REQ", "VDD", "VSS"]
+PORTS = ["TEST", "TCK", "DCLK", "DEMOD", "POL", "PAD_REQ", "TONE_REQ", "SHORT_REQ",
+         "LO_I", "LO_IB", "LO_Q", "LO_QB", "VDD", "VSS"]
 SUPPLIES = ("VDD", "VSS")
+# Each LO must come from a flip-flop's Q with nothing but an antenna diode beside it
+# on the net, because a gate there could glitch a demodulator switch.
+FLOP_OUTPUTS = ("LO_I", "LO_IB", "LO_Q", "LO_QB")
+FLOP = re.compile(r"^sg13g2_dfrbpq?_\d+$")
+ANTENNA = re.compile(r"^sg13g2_antenna")
 
 
 class NetlistError(Exception):
@@ -40,6 +46,20 @@ def kit_cells(text):
 
 def kit_headers(text):
     return {name: cell["pins"] for name, cell in kit_cells(text).items()}
+
+
+def check_flop_outputs(pins_on):
+    """pins_on maps an output port to the (cell, type, pin, direction) on its net."""
+    for port in FLOP_OUTPUTS:
+        pins = pins_on.get(port, [])
+        sources = [pin for pin in pins if pin[3] == "output"]
+        if len(sources) != 1 or not FLOP.match(sources[0][1]) or sources[0][2].upper() != "Q":
+            found = ", ".join(f"{cell}.{pin} ({kind})" for cell, kind, pin, _ in sources) or "nothing"
+            raise NetlistError(f"output {port} must come straight from a flip-flop's Q, not from {found}")
+        loads = [f"{cell}.{pin} ({kind})" for cell, kind, pin, way in pins
+                 if way != "output" and not ANTENNA.match(kind)]
+        if loads:
+            raise NetlistError(f"the flip-flop of {port} also drives {', '.join(loads)}")
 
 
 def net_names(module):
@@ -95,6 +115,16 @@ def convert(design, headers, top):
     for bit, sources in drivers.items():
         if isinstance(bit, int) and len(sources) > 1:
             raise NetlistError(f"net {names.get(bit, bit)} has several drivers: {', '.join(sources)}")
+
+    flop_ports = {bit: port for port in FLOP_OUTPUTS if port in ports for bit in ports[port]["bits"]}
+    pins_on = {}
+    for cell_name, cell in module["cells"].items():
+        for pin, bits in cell["connections"].items():
+            for bit in bits:
+                if bit in flop_ports:
+                    pins_on.setdefault(flop_ports[bit], []).append(
+                        (cell_name, cell["type"], pin, cell["port_directions"].get(pin)))
+    check_flop_outputs(pins_on)
 
     lines = []
     for count, (cell_name, cell) in enumerate(sorted(module["cells"].items()), start=1):

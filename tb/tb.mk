@@ -18,14 +18,14 @@ $(SEQ_TB)/cfia_seq_netlist.v: build/seq/cfia_seq.json
 	@mkdir -p $(SEQ_TB)
 	yosys -q -l $@.log -p "read_json $<; write_verilog -noattr $@"
 
-$(SEQ_TB)/bench_rtl.vvp: tb/cfia_seq_tb.sv rtl/cfia_seq.sv
+$(SEQ_TB)/bench_rtl.vvp: tb/cfia_seq_tb.sv rtl/cfia_seq.sv rtl/cfia_lo.sv
 	@mkdir -p $(SEQ_TB)
 	$(SEQ_IVERILOG)
 
 $(SEQ_TB)/bench_netlist.vvp: tb/cfia_seq_tb.sv $(SEQ_TB)/cfia_seq_netlist.v $(SEQ_CELL_MODELS)
 	$(SEQ_IVERILOG)
 
-$(SEQ_TB)/reset_rtl.vvp: tb/cfia_seq_reset_tb.sv rtl/cfia_seq.sv
+$(SEQ_TB)/reset_rtl.vvp: tb/cfia_seq_reset_tb.sv rtl/cfia_seq.sv rtl/cfia_lo.sv
 	@mkdir -p $(SEQ_TB)
 	$(SEQ_IVERILOG)
 

@@ -45,12 +45,26 @@ endmodule
 """
 
 NETLIST = """\
-module cfia_seq (pad_req,
+module cfia_seq (dclk,
+    demod,
+    lo_i,
+    lo_ib,
+    lo_q,
+    lo_qb,
+    pad_req,
+    pol,
     short_req,
     tck,
     test,
     tone_req);
+ input dclk;
+ input demod;
+ output lo_i;
+ output lo_ib;
+ output lo_q;
+ output lo_qb;
  output pad_req;
+ input pol;
  output short_req;
  input tck;
  input test;
@@ -75,6 +89,11 @@ module cfia_seq (pad_req,
  sg13g2_decap_4 DECAP_1 ();
  sg13g2_fill_2 FILLER_0_0 ();
  sg13g2_fill_2 FILLER_0_2 ();
+ sg13g2_dfrbp_1 u_lo_i (.RESET_B(demod), .D(pol), .Q(lo_i), .Q_N(lo_i_n), .CLK(dclk));
+ sg13g2_dfrbp_1 u_lo_ib (.RESET_B(demod), .D(pol), .Q(lo_ib), .Q_N(lo_ib_n), .CLK(dclk));
+ sg13g2_dfrbp_1 u_lo_q (.RESET_B(demod), .D(pol), .Q(lo_q), .Q_N(lo_q_n), .CLK(dclk));
+ sg13g2_dfrbp_1 u_lo_qb (.RESET_B(demod), .D(pol), .Q(lo_qb), .Q_N(lo_qb_n), .CLK(dclk));
+ sg13g2_antennanp ANTENNA_2 (.A(lo_q));
 endmodule
 """
 
@@ -96,25 +115,32 @@ def test_kit_cells_count_devices():
 def test_instances_follow_kit_pin_order():
     # instances are numbered in the order of their names
     lines, _, _ = convert()
-    flop = [line for line in lines if line.endswith("sg13g2_dfrbp_1")]
-    assert flop == ["X3 sync_1 n09 TCK net TEST VDD VSS sg13g2_dfrbp_1"]
-    assert "X4 PAD_REQ sync_1 VDD VSS sg13g2_buf_1" in lines
-    assert "X7 net VDD VSS sg13g2_tiehi" in lines
+    flop = [line for line in lines if line.endswith("sg13g2_dfrbp_1") and "TCK" in line]
+    assert flop == ["X4 sync_1 n09 TCK net TEST VDD VSS sg13g2_dfrbp_1"]
+    assert "X5 PAD_REQ sync_1 VDD VSS sg13g2_buf_1" in lines
+    assert "X8 net VDD VSS sg13g2_tiehi" in lines
 
 
 def test_fill_dropped_and_cells_with_devices_kept():
     lines, dropped, kept = convert()
     assert dropped == {"sg13g2_fill_2": 2}
-    assert kept == {"sg13g2_antennanp": 1, "sg13g2_decap_4": 1}
+    assert kept == {"sg13g2_antennanp": 2, "sg13g2_decap_4": 1}
     assert "X1 TCK VDD VSS sg13g2_antennanp" in lines
-    assert "X2 VDD VSS sg13g2_decap_4" in lines
-    assert len(lines) == 7
+    assert "X3 VDD VSS sg13g2_decap_4" in lines
+    assert len(lines) == 12
+
+
+def test_lo_flops_keep_their_ports():
+    lines, _, _ = convert()
+    assert lines[-4:] == [f"X{9 + index} {name} {name.lower()}_n DCLK POL DEMOD VDD VSS sg13g2_dfrbp_1"
+                          for index, name in enumerate(["LO_I", "LO_IB", "LO_Q", "LO_QB"])]
+    assert "X2 LO_Q VDD VSS sg13g2_antennanp" in lines
 
 
 def test_open_output_gets_its_own_node():
     text = NETLIST.replace("    .Q_N(_09_),\n", "").replace(".A(_09_)", ".A(net)")
     lines, _, _ = convert(text)
-    assert "X3 sync_1 open_3_Q_N TCK net TEST VDD VSS sg13g2_dfrbp_1" in lines
+    assert "X4 sync_1 open_4_Q_N TCK net TEST VDD VSS sg13g2_dfrbp_1" in lines
 
 
 @pytest.mark.parametrize("old, new", [
@@ -126,6 +152,11 @@ def test_open_output_gets_its_own_node():
     (" sg13g2_tiehi tie (.L_HI(net));", " sg13g2_tiehi tie (.L_HI(net)"),
     (" wire net;", " assign pad_req = net;"),
     ("module cfia_seq", "module other"),
+    (" output lo_qb;", " output lo_qc;"),
+    # an LO through a buffer, from Q_N, or with its flop feeding a gate
+    (".Q(lo_i), .Q_N(lo_i_n)", ".Q(lo_i_d), .Q_N(lo_i_n));\n sg13g2_buf_1 lo_i_buffer (.A(lo_i_d), .X(lo_i)"),
+    (".Q(lo_ib), .Q_N(lo_ib_n)", ".Q(lo_ib_n), .Q_N(lo_ib)"),
+    (" sg13g2_antennanp ANTENNA_2 (.A(lo_q));", " sg13g2_buf_1 lo_q_tap (.A(lo_q), .X(tap));"),
 ])
 def test_broken_netlist_fails(old, new):
     assert old in NETLIST

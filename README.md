@@ -166,7 +166,7 @@ The model leaves out the test mode, offset, distortion, slew and output swing, s
 |---|---|
 | cells/ | xschem schematics and symbols of the five leaf cells |
 | netlist/ | coquia.spice, the hand-written top level with estimated wire loads |
-| rtl/ | the sequencer in SystemVerilog and its Yosys script |
+| rtl/ | the sequencer and the demodulator's LO (cfia_lo) in SystemVerilog, and their Yosys script |
 | tb/ | the sequencer's testbench and reset test |
 | flow/ | the sequencer's OpenROAD configuration, SDC and flow script, and the converter of its routed netlist |
 | model/ | the Verilog-A model, its fit, the model bench and the spectroscopy sweep |

@@ -139,6 +139,10 @@ The beta-multiplier starts on its own in these models: with the kick device remo
 
 Note that the flow runs its own synthesis, which differs from rtl/cfia_seq.tcl (mux2 and a21o gates, a buf_1 after each request flip-flop and an input buffer on TEST). The requests still come from flip-flop outputs with only a buffer behind them. The sequencer bench and the reset test run on the RTL and on the netlist of rtl/cfia_seq.tcl; the kit's Verilog models have no delays, so the overlap check on the netlist tests the order of events only, and the real break between requests is the system bench's gap.
 
+## LO logic (cfia_lo)
+
+**Icarus and array comparison.** The testbench first checked the LO duty cycle by comparing an array of four counts with `'{4, 4, 4, 4}`, and Icarus 13 stopped in elaboration with a failed assertion. Each output's count is now compared on its own.
+
 ## Benches
 
 **Timestep too small.** The startup and system benches stopped with 'timestep too small' on the supply node during the 1 µs ramp and at the SHORT transition, at ngspice's default tolerance. Every run now uses `method=gear reltol=1e-4`, set once in signoff/coquia.toml. The testpath bench at ff_cold and ff_hot and the system bench at ss_cold and ff_hot still stopped on TCK and TEST edges. A 1 nF decoupling capacitor on the bench supply did not help, nor did the trapezoidal method or a tighter abstol or vntol alone. The gate charges of the sequencer's small devices lie below ngspice's default charge tolerance, and `chgtol=1e-16` cleared every case, at about 25% more run time.
