@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS := cfia_bias cfia_input cfia_output cfia_cmfb cfia_testnet
+CELLS := cfia_bias cfia_input cfia_output cfia_cmfb cfia_testnet cfia_demod
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells layout wells layout-png check test signoff signoff-input signoff-output signoff-cmfb crossings clean

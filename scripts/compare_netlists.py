@@ -17,6 +17,7 @@ NAMED_NETS = {
     "cfia_input": ["S1", "S2", "D1", "D2", "TAIL", "RM"],
     "cfia_output": ["SRP", "SRN", "ST", "STD", "Z", "ZD", "ATAIL", "CAS"],
     "cfia_testnet": ["PAD_GATE_P", "PAD_GATE_N", "TONE_GATE", "SHORT_GATE", "TAP_P", "TAP_N"],
+    "cfia_demod": ["IVGP", "IVGN", "IGP", "IGN", "QVGP", "QVGN", "QGP", "QGN"],
 }
 
 # devices that benches probe by name (@n.x...)

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCES = ROOT / "tests/cases/cells"
-CELLS = ["cfia_bias", "cfia_cmfb", "cfia_input", "cfia_testnet", "cfia_output"]
+CELLS = ["cfia_bias", "cfia_cmfb", "cfia_input", "cfia_testnet", "cfia_output", "cfia_demod"]
 XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/xschem/xschemrc"
 
 

@@ -164,7 +164,7 @@ The model leaves out the test mode, offset, distortion, slew and output swing, s
 
 | Folder | Holds |
 |---|---|
-| cells/ | xschem schematics and symbols of the five leaf cells |
+| cells/ | xschem schematics and symbols of the six leaf cells |
 | netlist/ | coquia.spice, the hand-written top level with estimated wire loads |
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
 | tb/ | the sequencer's testbench and reset test |

@@ -365,3 +365,54 @@ DRC is clean, LVS matches, and the drawn area is 92,404 µm², six times the 0.0
 | ff_hot | 63.4 | 50.6 | 65.7 | 5.3 | 398 |
 
 The first columns come from `signoff run signoff/coquia_output.toml` (output_loop bench, extracted netlist with capacitance only), and the rc column from the scratch run with `parasitics = "rc"`. The schematic gives 67.3° (ff_hot) to 71.8° (ss_cold) on the same bench, so the extracted wiring costs about 4° and lowers the crossover by about 10%.
+
+## Demodulator (cfia_demod)
+
+Each channel takes OUTP and OUTN through Rin into the virtual grounds of its own fully differential op-amp, which has Rf in parallel with Cf from each output back to its virtual ground. Four NMOS switches a channel commutate the current where the voltage does not move, between the ends of Rin and the two virtual grounds. With LO_I high the current of OUTP goes to IVGN, whose feedback comes from IOUTN, so IOUTP − IOUTN = +(Rf/Rin)(OUTP − OUTN) at DC, and LO_IB high reverses the sign. The Q channel is the same drawing on LO_Q and LO_QB. Rin and Rf are both six rppd units of 0.5u by 39.1u (20 kΩ each, 120 kΩ a string). A single rppd has no inner node, so the six units make the string's distributed delay visible to the simulator, and RC/6 of a string is 120 kΩ × 23 fF / 6 = 0.46 ns from the kit's rppd capacitances. We took 120 kΩ rather than 100 kΩ because Cf is most of the area: 6.6 pF (66.5u square) gives the 200 kHz corner, and the four Cf come to 17,700 µm² against 21,300 µm² at 100 kΩ, while RC/6 grows with R² and stays under the 0.8 ns budget. The op-amp is a two-stage Miller design: a PMOS pair at gm/ID 20 with its gates at VCM, NMOS loads driven by the common-mode control, NMOS drivers with sources from two VBP units, and Cc of 0.5 pF with a 14 kΩ Rz that puts its zero on the output pole. Each op-amp has its own common-mode control, a PMOS pair that compares the two virtual grounds with VCM and mirrors into the first-stage loads. The virtual grounds sit midway between the input and output common mode, so holding them at VCM holds the outputs there too, and the sense pair sees almost no differential swing. The tails come from one local PMOS diode (PB) fed by one finger of a VBN mirror at 2 µm. DEMOD low opens that mirror and pulls PB up, switches off the drivers' sources at VDD, pulls the driver gates down and parks the four outputs at VCM. The logic then holds every LO low, so every switch is open and OUTP and OUTN carry no DC load.
+
+| Branch (tt) | Current |
+|---|---|
+| PB diode | 3.6 µA |
+| first-stage tail and CM-control tail, each of four | 3.6 µA |
+| output stage, each of four sides | 23.3 µA |
+| whole cell with DEMOD high | 111 µA |
+
+The figures come from the operating point of a scratch bench at tt with the schematic netlist. Every device keeps at least 62 mV above its saturation voltage at rest at all five corners (the CM-control diode at ff_hot), and the op-amp tails keep 140 mV at ss_cold (same scratch bench).
+
+**No node to open the loop.** The port list holds only the outputs of the loop, and the virtual grounds, gates and Rf are all inside the cell, so no bench could insert a break. Each virtual ground now reaches its op-amp and CM-control gates through an rsil link (1u by 1u, about 25 Ω, no DC current). benches/demod_loop.spice reaches the link's two nets by their names inside the instance (xdemod.ivgp and xdemod.igp), shunts the link with its injection source and opens the loop there. The link's resistance then carries only the source's own current, so both injections are exact.
+
+**Low DC loop gain.** The first cut had 46.5 dB of differential loop gain at 1 kHz (scratch loop bench, tt), so the conversion sat 0.5% low. The NMOS loads at 2u/1u had a gm/gds of 25 and the drivers at 10u/0.5u of 21. Loads at 4u/2u and drivers at 20u/1u give 49.3 dB. The drivers also see Rf as a load, which sets the second stage's gain near gm·Rf, so longer channels buy little more. The gain error is common to both channels and both frequencies and drops out of the impedance ratio.
+
+**Compensation larger than needed.** With Cc at 1 pF and Rz at 8 kΩ the margins were 88° to 91° at the five corners (scratch loop bench). Cc is now 0.5 pF and Rz 14 kΩ, which saves about 1,300 µm² and leaves 82° to 86° in the differential loop and 78° to 84° in the common-mode loop.
+
+**Mirror current above its ratio.** One 8u finger of the 32u VBN unit was meant to give 2.5 µA, and it gives 3.6 µA at tt, because its drain sits at 0.8 V against the VBN diode's 0.24 V. The currents follow it, and the cell stays at 111 µA against the 150 µA budget, so the ratio was left as it is.
+
+**Where the phase error comes from.** With Rin as one lumped 235u unit the block bench read −0.09° at 1 MHz, and with six units −0.24° (scratch, tt, Cc 1 pF). The difference, 0.15° or 0.41 ns, is the string's distributed delay, close to its RC/6 of 0.46 ns. The rest comes from the switches, which open and close around the middle of the LO edge but not exactly at it. Every part of the error is the same in I and Q and shows up as a phase offset.
+
+**I/Q match under mismatch.** On 30 fixed-seed mismatch samples at tt, iq_mismatch_pct spreads from −0.62% to +0.35% with a sigma of 0.22% (demod_block bench, tt, 30 samples, schematic), against 0.01% to 0.03% with nominal devices. The cause is the kit's rppd mismatch: a single 0.5u by 39.1u unit has a sigma of 0.42%, and the ratio of two six-unit strings 0.28% (scratch, 30 samples). Wider units match better, but at a fixed resistance their RC grows faster than their area: 0.7u units would reach 0.75 ns at tt and pass 0.8 ns with wcs resistors. This is left open: the locked I/Q row runs with nominal devices, and the worst sample would miss the 0.5% limit by 0.12%. The op-amp offsets (about 4 mV sigma at the outputs) cancel in the POL difference, and phase_error_deg spreads by only 0.006° over the same samples.
+
+**Bench notes.** ngspice's meas takes no v(a,b) of saved nodes, so the bench builds its differences with let first. The `{$plot}.name` form works in let but not in an if condition, so the worst-case picks copy the vector into the current plot before comparing.
+
+### Results
+
+benches/demod_block.spice drives OUTP and OUTN with an ideal 50 mV peak differential tone around VCM, the four LOs from pulse sources with 1 ns edges through 1 kΩ and 20 fF of wire, LO_Q a quarter period behind LO_I, and 2 pF on each output. The phase is taken against the middle of LO_I's first rising edge. DEMOD is low for the first microsecond, which gives the leakage and park figures, and each read waits 6.4 µs (eight filter time constants) and averages whole LO periods. benches/demod_loop.spice opens both loops of both op-amps with LO_I and LO_Q high, 2 pF on each output. Both ran by `signoff sim` at each corner on a configuration with the locked corners and cfia_bias and cfia_demod from their schematics.
+
+| Corner | conversion_1m | conversion_100k | conversion_ratio | phase_error_0_deg | phase_error_90_deg | iq_mismatch_pct | idd_on_ua | idd_off_ua | park_error_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.99152 | 0.99177 | 0.99975 | −0.234 | −0.230 | 0.032 | 111.0 | 0.0007 | 0.013 |
+| ss_cold | 0.98358 | 0.98435 | 0.99923 | −0.285 | −0.274 | 0.012 | 73.9 | 0.00003 | 0.002 |
+| ss_hot | 0.98492 | 0.98569 | 0.99922 | −0.278 | −0.265 | 0.015 | 102.4 | 0.0021 | 0.106 |
+| ff_cold | 0.99361 | 0.99363 | 0.99999 | −0.191 | −0.191 | 0.030 | 134.0 | 0.0018 | 0.007 |
+| ff_hot | 0.99253 | 0.99266 | 0.99986 | −0.184 | −0.181 | 0.031 | 177.5 | 0.046 | 0.242 |
+
+The first columns are the demod_block bench at each corner on the schematic. The DC input current from OUTP with DEMOD low is at most 0.011 nA (input_off_na, same runs). With the tone at the largest input, 0.32 V peak differential (`--at amp=0.32`), conversion_100k is 0.98432 at ss_cold and 0.99265 at ff_hot, within 0.005% of the 50 mV reads, so nothing clips with the 2f ripple on the outputs.
+
+| Corner | pm_diff_deg | pm_cm_deg | differential crossover (MHz) | CM crossover (MHz) | differential loop gain at 1 kHz (dB) |
+|---|---|---|---|---|---|
+| tt | 85.3 | 82.0 | 10.4 | 5.1 | 49.3 |
+| ss_cold | 86.3 | 83.9 | 7.5 | 3.7 | 49.9 |
+| ss_hot | 85.5 | 82.9 | 7.8 | 3.8 | 47.7 |
+| ff_cold | 83.9 | 80.1 | 14.1 | 6.8 | 50.1 |
+| ff_hot | 82.3 | 78.5 | 14.0 | 6.7 | 48.2 |
+
+These are the demod_loop bench at each corner on the schematic, the worse of the I and Q channels (both read the same). The drawn devices come to 20,900 µm² (gates 900, resistor bodies 1,000, capacitor plates 19,000, of which Cf is 17,700), which leaves about 9,000 µm² of the 0.03 mm² budget for spacing, guard rings and wiring.
