@@ -119,7 +119,8 @@ end
 * in the other, so each channel's gain is the length of its two readings.
 let gain_i = sqrt(real(z_a)^2 + real(z_b)^2)
 let gain_q = sqrt(imag(z_a)^2 + imag(z_b)^2)
-let iq_mismatch_pct = 100 * (gain_i / gain_q - 1)
+let iq_mismatch_signed_pct = 100 * (gain_i / gain_q - 1)
+let iq_mismatch_pct = abs(iq_mismatch_signed_pct)
 
 * supply, input and park with DEMOD low
 let idd_on_ua = -1e6 * {$fast}.idd_on
@@ -140,6 +141,6 @@ if park > park_error_mv
 end
 
 print conversion_1m conversion_100k conversion_ratio
-print phase_error_0_deg phase_error_90_deg phase_error_deg iq_mismatch_pct
+print phase_error_0_deg phase_error_90_deg phase_error_deg iq_mismatch_signed_pct iq_mismatch_pct
 print idd_on_ua idd_off_ua input_off_na park_error_mv
 .endc
