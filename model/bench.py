@@ -31,6 +31,19 @@ SUPPLY_MA = (0.3, 2.0)
 NOISE_FREQUENCY = 100e3
 TIMEOUT_S = 900
 
+# Powered-up window of cfia_demod with its bias cell, DEMOD and both LOs high
+DEMOD_SUPPLY_UA = (30.0, 600.0)
+DEMOD_CM_ERROR_MV = 50.0
+
+# The model's channel corner must come back from its own AC run within this share
+CORNER_TOLERANCE = 0.02
+
+# Largest time steps of the demodulator reads. The transistors move by 0.002 deg and
+# 0.03% from 5 ns to 1 ns, but the model takes far longer steps than they do and
+# loses 0.02 deg at 5 ns, so it runs at 0.2 ns.
+TRANSISTOR_STEP = "5n"
+MODEL_STEP = "0.2n"
+
 
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
@@ -200,6 +213,38 @@ def stages(folder, header, held):
             waves.column(transresistance, "vout"))
 
 
+def check_demod_powered(text):
+    """Refuse a demodulator run whose operating point is not the powered-up one."""
+    for message in operating.FALLBACK:
+        if message.lower() in text.lower():
+            raise MeasureError(f"the demodulator's operating point is a transient one (the log says '{message}')")
+    supply = operating.logged(text, "demod_supply_ua")
+    problems = [] if DEMOD_SUPPLY_UA[0] <= supply <= DEMOD_SUPPLY_UA[1] else [f"the supply carries {supply:.4g} uA"]
+    for channel in ("i", "q"):
+        error = operating.logged(text, f"demod_{channel}_cm_error_mv")
+        if not abs(error) <= DEMOD_CM_ERROR_MV:
+            problems.append(f"the {channel.upper()} outputs sit {error:.3g} mV off VCM")
+    if problems:
+        raise MeasureError("not the powered-up state of the demodulator: " + ", ".join(problems))
+
+
+def demodulator(folder, template, prefix, max_step, **fields):
+    """One demodulator run: its reading at 1 MHz, the figures, and each channel's corner."""
+    reads = (DECKS / "demod_reads.spice").read_text().replace("@PREFIX@", prefix).replace("@MAX_STEP@", max_step)
+    deck = write_deck(folder, template, f"{prefix}demod.sp", READS=reads, **fields)
+    text = simulate(folder, deck)
+    amplitude, frequency = operating.logged(text, "demod_amplitude"), operating.logged(text, "demod_frequency")
+    reading = fit.demod_reading(text)
+    table = waves.read_table(folder / f"{prefix}demod_ac.txt")
+    sweep = waves.column(table, "frequency").real
+    drive = waves.column(table, "v_in")
+    found = {"amplitude_v": amplitude, "frequency_hz": frequency, "reading_v": vars(reading),
+             **fit.demod_channels(reading, amplitude), **fit.demod_figures(reading, amplitude),
+             "corner_i_hz": fit.demod_corner(sweep, waves.column(table, "i_out") / drive),
+             "corner_q_hz": fit.demod_corner(sweep, waves.column(table, "q_out") / drive)}
+    return found, text
+
+
 def worst_cmrr(folder, header_text):
     """CMRR at 1 MHz of each of the cmrr bench's mismatch samples, and the worst."""
     state = (DECKS / "state.spice").read_text()
@@ -267,6 +312,12 @@ def characterise(env):
     if gm * rt < 0:
         raise MeasureError("the stages' signs make an inverting macro")
 
+    # demodulator block
+    demod, demod_log = demodulator(folder, "demod_transistors.spice", "", TRANSISTOR_STEP, HEADER=env["SIGNOFF_HEADER"],
+                                   NETLIST=env["SIGNOFF_NETLIST"])
+    check_demod_powered(demod_log)
+    demod_corner = (demod["corner_i_hz"] + demod["corner_q_hz"]) / 2
+
     # mismatch samples
     (cmrr_seed, cmrr), samples = worst_cmrr(folder, Path(env["SIGNOFF_HEADER"]).read_text())
     transistor["cmrr_1m_db"] = cmrr
@@ -277,7 +328,8 @@ def characterise(env):
     parameters = {"gm": abs(gm), "f_gm": f_gm, "q_gm": q_gm, "rt": abs(rt), "f_rt": f_rt, "q_rt": q_rt, "cmrr_db": cmrr,
                   "vn_white": white, "f_corner": corner_hz, **capacitance,
                   "out_cm_offset": operating.logged(text, "out_cm_offset_mv") * 1e-3,
-                  "idd": operating.logged(text, "supply_ma") * 1e-3}
+                  "idd": operating.logged(text, "supply_ma") * 1e-3,
+                  **fit.demod_parameters(demod, demod["frequency_hz"], demod_corner)}
 
     # model in the same surroundings
     run_model(folder, env["SIGNOFF_HEADER"], parameters, "model")
@@ -292,6 +344,15 @@ def characterise(env):
             raise MeasureError(f"the model gives {name} = {value:.4g} F against its parameter {capacitance[name]:.4g} F")
     comparison = fit.compare(frequency, waves.column(model_dm, "vout"), waves.column(dm, "vout"))
 
+    # the model's demodulator with the block runs' drive
+    model_demod, _ = demodulator(folder, "demod_model.spice", "model_", MODEL_STEP, HEADER=env["SIGNOFF_HEADER"], OSDI=OSDI,
+                                 PARAMETERS=model_line(parameters))
+    for channel in ("i", "q"):
+        returned = model_demod[f"corner_{channel}_hz"]
+        if abs(returned / demod_corner - 1) > CORNER_TOLERANCE:
+            raise MeasureError(f"the model's {channel.upper()} channel has its corner at {returned:.4g} Hz "
+                               f"against its parameter {demod_corner:.4g} Hz")
+
     cmrr_source = (f"cmrr_db is the worst of the cmrr bench's mismatch samples {CMRR_SAMPLES[0]} to {CMRR_SAMPLES[-1]} "
                    f"at {corner}: sample {cmrr_seed}, {cmrr:.2f} dB, from an AC run at 1 MHz")
     record = {
@@ -304,6 +365,7 @@ def characterise(env):
         "transistors": transistor,
         "model": model,
         "comparison": comparison,
+        "demod": {"transistors": demod, "model": model_demod},
         "cpu_s": cpu_seconds() - started,
     }
     (folder / "coquia_params.json").write_text(json.dumps(record, indent=2) + "\n")
@@ -317,6 +379,7 @@ def bench():
     started = time.monotonic()
     record = characterise(environment())
     transistor, model, parameters, comparison = record["transistors"], record["model"], record["parameters"], record["comparison"]
+    demod = record["demod"]
     waves.report(**comparison,
                  model_gain_10k=model["gain_10k"], gain_10k=transistor["gain_10k"],
                  model_vn_100k=model["vn_100k"], vn_100k=transistor["vn_100k"],
@@ -324,6 +387,13 @@ def bench():
                  gm_ms=parameters["gm"] * 1e3, f_gm_mhz=parameters["f_gm"] / 1e6, q_gm=parameters["q_gm"],
                  rt_kohm=parameters["rt"] / 1e3, f_rt_mhz=parameters["f_rt"] / 1e6, q_rt=parameters["q_rt"],
                  vn_white_nv=parameters["vn_white"] * 1e9, f_corner_khz=parameters["f_corner"] / 1e3,
+                 demod_phase_model_deg=demod["model"]["phase_error_deg"],
+                 demod_phase_transistors_deg=demod["transistors"]["phase_error_deg"],
+                 demod_conversion_model=demod["model"]["conversion"],
+                 demod_conversion_transistors=demod["transistors"]["conversion"],
+                 demod_iq_mismatch_model_pct=demod["model"]["iq_mismatch_pct"],
+                 demod_iq_mismatch_transistors_pct=demod["transistors"]["iq_mismatch_pct"],
+                 f_demod_khz=parameters["f_demod"] / 1e3,
                  cpu_s=record["cpu_s"], wall_s=time.monotonic() - started)
 
 

@@ -1,13 +1,14 @@
 // Coquia behavioural model: a transconductance section into a transresistance
 // section, each with two poles, input noise, pad capacitance, a common-mode path set
-// by the CMRR, output common mode at VCM
+// by the CMRR, output common mode at VCM, and the I and Q demodulator
 `include "disciplines.vams"
 `include "constants.vams"
 
-module coquia(VDD, VSS, INP_PAD, INN_PAD, VCM, OUTP, OUTN);
-  inout VDD, VSS, INP_PAD, INN_PAD, VCM, OUTP, OUTN;
-  electrical VDD, VSS, INP_PAD, INN_PAD, VCM, OUTP, OUTN;
+module coquia(VDD, VSS, INP_PAD, INN_PAD, VCM, OUTP, OUTN, LO_I, LO_Q, IOUTP, IOUTN, QOUTP, QOUTN);
+  inout VDD, VSS, INP_PAD, INN_PAD, VCM, OUTP, OUTN, LO_I, LO_Q, IOUTP, IOUTN, QOUTP, QOUTN;
+  electrical VDD, VSS, INP_PAD, INN_PAD, VCM, OUTP, OUTN, LO_I, LO_Q, IOUTP, IOUTN, QOUTP, QOUTN;
   electrical noise_in, gm_rate, gm_out, rt_rate, rt_out;
+  electrical shifted_i, shifted_q, filtered_i, filtered_q;
 
   parameter real gm = 1.94e-3 from (0:inf);        // input stage: replica current into the virtual grounds per volt on the pads (S)
   parameter real f_gm = 12e6 from (0:inf);         // natural frequency of the input stage's two poles (Hz)
@@ -25,8 +26,15 @@ module coquia(VDD, VSS, INP_PAD, INN_PAD, VCM, OUTP, OUTN);
   parameter real out_cm_offset = 0.0;              // output common mode less VCM (V)
   parameter real r_out = 100.0 from (0:inf);       // output resistance of each side (ohm)
   parameter real idd = 0.78e-3 from [0:inf);       // supply current (A)
+  parameter real conversion_i = 1.0 from (0:inf);  // I channel: averaged output over (2/pi) times the output tone's amplitude
+  parameter real conversion_q = 1.0 from (0:inf);  // the same for the Q channel
+  parameter real delay_i = 0.0;                    // I channel's delay of the output tone against its LO, negative for a lead (s)
+  parameter real delay_q = 0.0;                    // the same for the Q channel (s)
+  parameter real f_demod = 200e3 from (0:inf);     // corner of each channel's low-pass (Hz)
+  parameter real lo_width = 30e-3 from (0:inf);    // LO swing from half the supply that takes its sign to tanh(1), 0.76 (V)
 
   real omega_gm, omega_rt, cm_gain, v_diff, v_common, v_pads;
+  real lo_threshold, sign_i, sign_q, lag_i, lead_i, lag_q, lead_q, product_i, product_q;
 
   analog begin
     omega_gm = `M_TWO_PI * f_gm;
@@ -59,6 +67,32 @@ module coquia(VDD, VSS, INP_PAD, INN_PAD, VCM, OUTP, OUTN);
     // outputs
     I(OUTP, VSS) <+ (V(OUTP, VCM) - out_cm_offset - V(rt_out) / 2.0) / r_out;
     I(OUTN, VSS) <+ (V(OUTN, VCM) - out_cm_offset + V(rt_out) / 2.0) / r_out;
+
+    // LO signs, smooth so that the simulator needs no crossing events
+    lo_threshold = V(VDD, VSS) / 2.0;
+    sign_i = tanh((V(LO_I, VSS) - lo_threshold) / lo_width);
+    sign_q = tanh((V(LO_Q, VSS) - lo_threshold) / lo_width);
+
+    // Each channel's phase error is a first-order section on the output tone: a
+    // lag of delay for a positive delay, a lead for a negative one.
+    lag_i = max(delay_i, 0.0);
+    lead_i = max(-delay_i, 0.0);
+    lag_q = max(delay_q, 0.0);
+    lead_q = max(-delay_q, 0.0);
+    I(shifted_i) <+ V(shifted_i) + lag_i * ddt(V(shifted_i)) - V(OUTP, OUTN);
+    I(shifted_q) <+ V(shifted_q) + lag_q * ddt(V(shifted_q)) - V(OUTP, OUTN);
+
+    // products and low-pass
+    product_i = conversion_i * sign_i * (V(shifted_i) + lead_i * ddt(V(shifted_i)));
+    product_q = conversion_q * sign_q * (V(shifted_q) + lead_q * ddt(V(shifted_q)));
+    I(filtered_i) <+ V(filtered_i) + ddt(V(filtered_i)) / (`M_TWO_PI * f_demod) - product_i;
+    I(filtered_q) <+ V(filtered_q) + ddt(V(filtered_q)) / (`M_TWO_PI * f_demod) - product_q;
+
+    // demodulator outputs
+    I(IOUTP, VSS) <+ (V(IOUTP, VCM) - V(filtered_i) / 2.0) / r_out;
+    I(IOUTN, VSS) <+ (V(IOUTN, VCM) + V(filtered_i) / 2.0) / r_out;
+    I(QOUTP, VSS) <+ (V(QOUTP, VCM) - V(filtered_q) / 2.0) / r_out;
+    I(QOUTN, VSS) <+ (V(QOUTN, VCM) + V(filtered_q) / 2.0) / r_out;
 
     I(VDD, VSS) <+ idd;
   end

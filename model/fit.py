@@ -1,5 +1,8 @@
 """Fit of the Coquia model's parameters to block runs of the transistors."""
+import cmath
 import math
+import re
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -166,3 +169,102 @@ def cmrr_db(frequency, differential, common, wanted=CMRR_FREQUENCY):
     if not (math.isfinite(dm) and math.isfinite(cm)) or dm <= 0 or cm <= 0:
         raise MeasureError("a gain of zero in the CMRR")
     return 20 * math.log10(dm / cm)
+
+
+# Demodulator: readings of I and Q at two tone phases 90 deg apart, each the half
+# difference of a POL-low and a POL-high read, as the system takes them
+DEMOD_READ = re.compile(r"(?m)^demod_read((?:\s+\S+){8})\s*$")
+DEMOD_PHASE_LIMIT_DEG = 30.0
+DEMOD_CONVERSION_RANGE = (0.5, 2.0)
+
+# The channel's corner is fitted up to five times itself, below the op-amp's own poles
+DEMOD_CORNER_TOP = 1e6
+
+
+@dataclass(frozen=True)
+class DemodReading:
+    i_0: float   # V, tone phase 0
+    q_0: float
+    i_90: float  # V, tone phase 90 deg
+    q_90: float
+
+
+def demod_reading(text):
+    """The POL-differenced reading of a run log's demod_read line."""
+    found = DEMOD_READ.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"the run log has {len(found)} demod_read lines, not 1")
+    try:
+        values = [float(word) for word in found[0].split()]
+    except ValueError:
+        raise MeasureError(f"an unreadable demod_read line: {found[0].strip()}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"a demod_read value is not finite: {found[0].strip()}")
+    i_a0, q_a0, i_a1, q_a1, i_b0, q_b0, i_b1, q_b1 = values
+    return DemodReading((i_a0 - i_a1) / 2, (q_a0 - q_a1) / 2, (i_b0 - i_b1) / 2, (q_b0 - q_b1) / 2)
+
+
+def demod_channels(reading, amplitude):
+    """Conversion and phase error (deg) of each channel from a reading.
+
+    A channel of conversion g and phase error theta reads I = g F cos(phi + theta)
+    and Q = -g F sin(phi + theta) for a tone of phase phi, with F = (2/pi) amplitude.
+    """
+    if not amplitude > 0:
+        raise MeasureError(f"a tone amplitude of {amplitude:g} V")
+    full = 2 / math.pi * amplitude
+    found = {
+        "conversion_i": math.hypot(reading.i_0, reading.i_90) / full,
+        "phase_i_deg": math.degrees(math.atan2(-reading.i_90, reading.i_0)),
+        "conversion_q": math.hypot(reading.q_0, reading.q_90) / full,
+        "phase_q_deg": math.degrees(math.atan2(-reading.q_0, -reading.q_90)),
+    }
+    for channel in ("i", "q"):
+        conversion, phase = found[f"conversion_{channel}"], found[f"phase_{channel}_deg"]
+        if not DEMOD_CONVERSION_RANGE[0] < conversion < DEMOD_CONVERSION_RANGE[1]:
+            raise MeasureError(f"the {channel.upper()} channel converts {conversion:.4g} of the tone")
+        if not abs(phase) < DEMOD_PHASE_LIMIT_DEG:
+            raise MeasureError(f"the {channel.upper()} channel reads {phase:.1f} deg off the tone, "
+                               "so I and Q are swapped, a sign is wrong or the LO is misplaced")
+    return found
+
+
+def demod_figures(reading, amplitude):
+    """The demod rows' figures of a reading: conversion at phase 0, larger phase error, I/Q mismatch."""
+    channels = demod_channels(reading, amplitude)
+    full = 2 / math.pi * amplitude
+    z_0 = complex(reading.i_0, -reading.q_0)
+    z_90 = complex(reading.i_90, -reading.q_90) * -1j
+    phases = [math.degrees(cmath.phase(z_0)), math.degrees(cmath.phase(z_90))]
+    return {"conversion": abs(z_0) / full, "phase_error_deg": max(phases, key=abs),
+            "iq_mismatch_pct": 100 * (channels["conversion_i"] / channels["conversion_q"] - 1)}
+
+
+def demod_parameters(channels, frequency, corner):
+    """Model parameters of the demodulator: a channel's phase error becomes a delay."""
+    if not frequency > 0 or not corner > 0:
+        raise MeasureError(f"a tone of {frequency:g} Hz or a filter corner of {corner:g} Hz")
+    omega = 2 * math.pi * frequency
+    return {"conversion_i": channels["conversion_i"], "conversion_q": channels["conversion_q"],
+            "delay_i": -math.radians(channels["phase_i_deg"]) / omega,
+            "delay_q": -math.radians(channels["phase_q_deg"]) / omega, "f_demod": corner}
+
+
+def demod_corner(frequency, response, top=DEMOD_CORNER_TOP):
+    """Corner (Hz) of a one-pole fit to one channel's response with its LO held, 10 kHz to top."""
+    frequency, response = _checked(frequency, response)
+    low = at_frequency(frequency, response, GAIN_FREQUENCY)
+    if abs(math.degrees(np.angle(low))) > 30:
+        raise MeasureError(f"the channel has {math.degrees(np.angle(low)):.0f} deg at 10 kHz with its LO held high")
+    used = (frequency >= GAIN_FREQUENCY * (1 - 1e-9)) & (frequency <= top * (1 + 1e-9))
+    if np.count_nonzero(used) < 8 or frequency[-1] < top * 0.999:
+        raise MeasureError(f"the channel's response does not cover 10 kHz to {top:g} Hz")
+    f, magnitude = frequency[used], np.abs(response[used])
+
+    def residual(x):
+        return np.log(math.exp(x[0]) / np.sqrt(1 + (f / math.exp(x[1])) ** 2)) - np.log(magnitude)
+
+    result = least_squares(residual, [math.log(abs(low)), math.log(bandwidth(frequency, response))])
+    if not result.success:
+        raise MeasureError(f"the corner fit did not converge ({result.message})")
+    return math.exp(result.x[1])

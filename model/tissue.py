@@ -84,6 +84,20 @@ def calibrated(output, calibration_output, resistance=CALIBRATION_OHM):
     return resistance * output / calibration_output
 
 
+def demodulated(reading, calibration_reading, resistance=CALIBRATION_OHM):
+    """Impedance from the (I, Q) reading of a load and that of the calibration resistor.
+
+    I - jQ is the output tone's amplitude and phase against the excitation, so the
+    ratio of the two cancels the path's own gain and phase.
+    """
+    load, reference = complex(reading[0], -reading[1]), complex(calibration_reading[0], -calibration_reading[1])
+    if not all(math.isfinite(value) for value in (*reading, *calibration_reading)):
+        raise MeasureError("an I or Q reading is not finite")
+    if reference == 0 or load == 0:
+        raise MeasureError("a zero I and Q reading")
+    return resistance * load / reference
+
+
 def errors(measured, true):
     """Magnitude error (percent) and phase error (degrees) of a reconstruction."""
     if true == 0:

@@ -244,3 +244,110 @@ def test_worst_cmrr_sample_in_either_order():
 
 def test_cmrr_samples_are_those_of_the_cmrr_bench():
     assert list(bench.CMRR_SAMPLES) == list(range(1, 31))
+
+
+AMPLITUDE = 0.05
+
+
+def channel_reads(phase, conversion_i=0.99, phase_i=-0.23, conversion_q=0.98, phase_q=-0.31, offset_i=0.0, offset_q=0.0):
+    """I and Q of a tone of this phase (deg), read with POL low and then high."""
+    full = 2 / math.pi * AMPLITUDE
+    i = conversion_i * full * math.cos(math.radians(phase + phase_i))
+    q = -conversion_q * full * math.sin(math.radians(phase + phase_q))
+    return (i + offset_i, q + offset_q), (-i + offset_i, -q + offset_q)
+
+
+def demod_log(**channels):
+    values = [value for phase in (0, 90) for read in channel_reads(phase, **channels) for value in read]
+    return "Circuit: demod\ndemod_read " + " ".join(f"{value:.9e}" for value in values) + "\n"
+
+
+def test_each_channel_comes_back_from_two_tone_phases():
+    found = fit.demod_channels(fit.demod_reading(demod_log()), AMPLITUDE)
+    assert found["conversion_i"] == pytest.approx(0.99, rel=1e-6)
+    assert found["conversion_q"] == pytest.approx(0.98, rel=1e-6)
+    assert found["phase_i_deg"] == pytest.approx(-0.23, abs=1e-5)
+    assert found["phase_q_deg"] == pytest.approx(-0.31, abs=1e-5)
+
+
+def test_pol_reads_cancel_an_offset():
+    found = fit.demod_channels(fit.demod_reading(demod_log(offset_i=2e-3, offset_q=-1e-3)), AMPLITUDE)
+    assert found["conversion_i"] == pytest.approx(0.99, rel=1e-6)
+    assert found["phase_q_deg"] == pytest.approx(-0.31, abs=1e-5)
+
+
+def test_twice_the_conversion_reads_twice():
+    found = fit.demod_channels(fit.demod_reading(demod_log(conversion_i=1.98, conversion_q=0.99)), AMPLITUDE)
+    assert found["conversion_i"] == pytest.approx(1.98, rel=1e-6)
+    assert found["conversion_q"] == pytest.approx(0.99, rel=1e-6)
+
+
+def swapped(text):
+    words = text.split()
+    values = words[words.index("demod_read") + 1:]
+    pairs = [values[k + 1] + " " + values[k] for k in range(0, 8, 2)]
+    return "demod_read " + " ".join(pairs) + "\n"
+
+
+@pytest.mark.parametrize("damage", ["swap", "i_sign", "q_sign"])
+def test_swapped_channels_or_a_sign_are_refused(damage):
+    if damage == "swap":
+        text = swapped(demod_log())
+    else:
+        text = demod_log(**{f"conversion_{damage[0]}": -0.99})
+    with pytest.raises(MeasureError, match="swapped"):
+        fit.demod_channels(fit.demod_reading(text), AMPLITUDE)
+
+
+@pytest.mark.parametrize("text", ["no reading\n", "demod_read 1 2 3 4 5 6 7\n", "demod_read 1 2 3 4 5 6 7 x\n",
+                                  "demod_read 1 2 3 4 5 6 7 nan\n", "demod_read 1 2 3 4 5 6 7 8\ndemod_read 1 2 3 4 5 6 7 8\n"])
+def test_missing_or_garbled_reading_is_refused(text):
+    with pytest.raises(MeasureError):
+        fit.demod_reading(text)
+
+
+def test_figures_of_the_rows_pick_the_larger_phase_in_either_order():
+    # Tone phase 0 reads mostly the Q channel's phase error, tone phase 90 the I channel's.
+    found = fit.demod_figures(fit.demod_reading(demod_log(phase_i=-0.2, phase_q=-0.5)), AMPLITUDE)
+    expected = math.atan(0.98 * math.sin(math.radians(-0.5)) / (0.99 * math.cos(math.radians(-0.2))))
+    assert found["phase_error_deg"] == pytest.approx(math.degrees(expected), abs=1e-5)
+    found = fit.demod_figures(fit.demod_reading(demod_log(phase_i=-0.5, phase_q=-0.2)), AMPLITUDE)
+    expected = math.atan(0.99 * math.sin(math.radians(-0.5)) / (0.98 * math.cos(math.radians(-0.2))))
+    assert found["phase_error_deg"] == pytest.approx(math.degrees(expected), abs=1e-5)
+    assert found["conversion"] == pytest.approx(0.99, rel=1e-4)
+    assert found["iq_mismatch_pct"] == pytest.approx(100 * (0.99 / 0.98 - 1), rel=1e-6)
+
+
+def test_a_lagging_channel_becomes_a_delay_and_a_leading_one_a_lead():
+    channels = {"conversion_i": 0.99, "conversion_q": 0.98, "phase_i_deg": -0.36, "phase_q_deg": 0.18}
+    found = fit.demod_parameters(channels, 1e6, 200e3)
+    assert found["delay_i"] == pytest.approx(1e-9, rel=1e-9)
+    assert found["delay_q"] == pytest.approx(-0.5e-9, rel=1e-9)
+    assert (found["conversion_i"], found["conversion_q"], found["f_demod"]) == (0.99, 0.98, 200e3)
+    with pytest.raises(MeasureError):
+        fit.demod_parameters(channels, 1e6, 0.0)
+
+
+def test_corner_of_a_channel_with_its_lo_held():
+    frequency = np.logspace(4, 7, 61)
+    assert fit.demod_corner(frequency, 0.99 / (1 + 1j * frequency / 200e3)) == pytest.approx(200e3, rel=1e-6)
+    assert fit.demod_corner(frequency, 1.01 / (1 + 1j * frequency / 150e3)) == pytest.approx(150e3, rel=1e-6)
+    with pytest.raises(MeasureError, match="10 kHz"):
+        fit.demod_corner(frequency, -0.99 / (1 + 1j * frequency / 200e3))
+    with pytest.raises(MeasureError):
+        fit.demod_corner(frequency[:5], 0.99 / (1 + 1j * frequency[:5] / 200e3))
+
+
+def demod_state(supply=140.0, i_error=1.0, q_error=-1.0):
+    return f"demod_supply_ua = {supply}\ndemod_i_cm_error_mv = {i_error}\ndemod_q_cm_error_mv = {q_error}\n"
+
+
+def test_powered_demodulator_passes_and_an_unpowered_one_is_refused():
+    bench.check_demod_powered(demod_state())
+    for change in ({"supply": 2.0}, {"i_error": 120.0}, {"q_error": -300.0}):
+        with pytest.raises(MeasureError, match="powered-up"):
+            bench.check_demod_powered(demod_state(**change))
+    with pytest.raises(MeasureError, match="transient"):
+        bench.check_demod_powered("Transient op started\n" + demod_state())
+    with pytest.raises(MeasureError, match="demod_supply_ua"):
+        bench.check_demod_powered(demod_state().replace("demod_supply_ua", "supply"))

@@ -1,5 +1,7 @@
 import cmath
+import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -177,3 +179,118 @@ def test_sweep_excitation_fits_under_the_datasheet():
     assert tissue.EXCITATION_A <= 5e-6
     largest, label = tissue.worst_largest_input()
     tissue.check_level(tissue.peak_input(sweep.FREQUENCIES), largest, label)
+
+
+def iq_of(impedance, path=45.0 * cmath.exp(-1j * math.radians(20)), conversion=0.99):
+    """I and Q of a load read through a path and a demodulator, with LO_I in phase with the excitation."""
+    tone = path * tissue.EXCITATION_A * impedance
+    full = 2 / math.pi * conversion * abs(tone)
+    return full * math.cos(cmath.phase(tone)), -full * math.sin(cmath.phase(tone))
+
+
+def test_demodulated_impedance_of_a_known_load():
+    true = COLE.impedance(2e5)
+    measured = tissue.demodulated(iq_of(true), iq_of(complex(tissue.CALIBRATION_OHM, 0)))
+    assert measured == pytest.approx(true, rel=1e-12)
+    assert math.degrees(cmath.phase(measured)) == pytest.approx(math.degrees(cmath.phase(true)), abs=1e-9)
+
+
+def test_swapped_i_and_q_or_a_sign_read_a_wrong_impedance():
+    true = COLE.impedance(2e5)
+    reading, reference = iq_of(true), iq_of(complex(tissue.CALIBRATION_OHM, 0))
+    error_pct, error_deg = tissue.errors(tissue.demodulated(reading[::-1], reference[::-1]), true)
+    assert abs(error_deg) > 5
+    error_pct, error_deg = tissue.errors(tissue.demodulated((reading[0], -reading[1]), (reference[0], -reference[1])), true)
+    assert error_deg == pytest.approx(-2 * math.degrees(cmath.phase(true)), abs=1e-9)
+    error_pct, error_deg = tissue.errors(tissue.demodulated(reading, (2 * reference[0], 2 * reference[1])), true)
+    assert error_pct == pytest.approx(-50, abs=1e-9)
+
+
+def test_zero_or_unfinished_reading_is_refused():
+    with pytest.raises(MeasureError):
+        tissue.demodulated((1.0, 0.5), (0.0, 0.0))
+    with pytest.raises(MeasureError):
+        tissue.demodulated((float("nan"), 0.5), (1.0, 0.0))
+
+
+def read_log(frequencies, path=lambda f: 45.0 / (1 + 1j * f / 2e6)):
+    lines = []
+    for frequency in frequencies:
+        for name, impedance in sweep.loads(frequency):
+            i, q = iq_of(impedance, path(frequency))
+            lines.append(f"read {name} {frequency:.10g} {i:.12e} {q:.12e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_demodulated_rows_of_a_rolled_off_path_are_exact():
+    frequencies = (1e3, 1e5, 1e6)
+    table = sweep.demod_rows(sweep.readings(read_log(frequencies), frequencies), frequencies)
+    assert len(table) == 3 * 2
+    assert {row["calibration"] for row in table} == {"demodulated"}
+    assert all(abs(float(row["error_pct"])) < 1e-6 and abs(float(row["error_deg"])) < 1e-6 for row in table)
+
+
+def test_missing_or_garbled_read_is_refused():
+    frequencies = (1e3, 1e5)
+    text = read_log(frequencies)
+    with pytest.raises(MeasureError, match="missing"):
+        sweep.readings(text.replace("read calibration 100000", "reading calibration 100000"), frequencies)
+    with pytest.raises(MeasureError, match="unreadable"):
+        sweep.readings(text.replace("read healthy 1000 ", "read healthy 1000 x"), frequencies)
+    with pytest.raises(MeasureError, match="finite"):
+        sweep.readings(re.sub(r"(?m)^(read neoplastic 1000) \S+", r"\1 nan", text), frequencies)
+
+
+def test_read_waits_eight_time_constants_after_the_first_half_period():
+    corner = 200e3
+    start, stop, step = sweep.read_timing(1e3, corner)
+    assert start == pytest.approx(0.5e-3 + 8 / (2 * math.pi * corner), rel=1e-12)
+    assert stop - start == pytest.approx(1e-3, rel=1e-12)
+    assert step == pytest.approx(1e-3 / sweep.STEPS_PER_PERIOD, rel=1e-12)
+    start, stop, step = sweep.read_timing(1e6, corner)
+    assert stop - start == pytest.approx(2e-6, rel=1e-12)
+    with pytest.raises(MeasureError):
+        sweep.read_timing(1e6, 0.0)
+
+
+def test_read_lines_set_each_load_and_average_its_window():
+    text = sweep.read_lines((1e5,), 200e3)
+    start, stop, _ = sweep.read_timing(1e5, 200e3)
+    assert text.count("reset") == 3 and text.count("echo \"read ") == 3
+    assert "alterparam r_bypass = 1e-06" in text
+    assert f"meas tran i_read avg i_out from={start:.10g} to={stop:.10g}" in text
+
+
+def demodulated_run(tmp_path, parameters=True):
+    run = tmp_path / "run" / "spec" / "sweep" / "tt"
+    run.mkdir(parents=True)
+    (tmp_path / "run.status").write_text("0\n")
+    table = sweep.demod_rows(sweep.readings(read_log(sweep.DEMOD_FREQUENCIES), sweep.DEMOD_FREQUENCIES),
+                             sweep.DEMOD_FREQUENCIES)
+    table += sweep.rows(sweep.outputs(log_of(sweep.FREQUENCIES, lambda f: 50.0), sweep.FREQUENCIES), sweep.FREQUENCIES,
+                        "model")
+    table += sweep.rows(sweep.outputs(log_of(sweep.TRANSISTOR_FREQUENCIES, lambda f: 49.0), sweep.TRANSISTOR_FREQUENCIES),
+                        sweep.TRANSISTOR_FREQUENCIES, "extracted")
+    sweep.write_csv(run / "sweep.csv", table)
+    if parameters:
+        record = {"parameters": {"conversion_i": 0.9915, "conversion_q": 0.9913, "delay_i": 643e-12, "delay_q": 652e-12,
+                                 "f_demod": 197.1e3}}
+        (run / "coquia_params.json").write_text(json.dumps(record))
+    return run
+
+
+def test_report_of_a_whole_run(tmp_path):
+    demodulated_run(tmp_path)
+    document = tmp_path / "sweep.md"
+    assert sweep_report.report(tmp_path, document)
+    text = document.read_text()
+    assert "## Failures" not in text
+    assert "| healthy | 1 MHz |" in text and "| 643 ps | 652 ps |" in text
+    assert "largest magnitude error is +0.00%" in text
+    assert "by at most 0.000% and 0.000°" in text
+
+
+def test_report_without_the_fitted_parameters_fails(tmp_path):
+    demodulated_run(tmp_path, parameters=False)
+    assert not sweep_report.report(tmp_path, tmp_path / "sweep.md")
+    assert "no fitted demodulator parameters" in (tmp_path / "sweep.md").read_text()
