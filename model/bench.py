@@ -39,10 +39,11 @@ DEMOD_CM_ERROR_MV = 50.0
 CORNER_TOLERANCE = 0.02
 
 # Largest time steps of the demodulator reads. The transistors move by 0.002 deg and
-# 0.03% from 5 ns to 1 ns, but the model takes far longer steps than they do and
-# loses 0.02 deg at 5 ns, so it runs at 0.2 ns.
+# 0.03% from 5 ns to 1 ns. The model takes far longer steps than they do, and its
+# small quadrature reading is off by 0.01 deg at 0.2 ns and by 0.001 deg at 0.1 ns
+# against 0.05 ns, so it runs at 0.1 ns.
 TRANSISTOR_STEP = "5n"
-MODEL_STEP = "0.2n"
+MODEL_STEP = "0.1n"
 
 
 def environment():

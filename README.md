@@ -104,14 +104,14 @@ The project needs the `signoff` command, which judges every row of the specifica
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/coquia.osdi |
 | `make seqbench` | the sequencer's self-checking testbench and reset test in Icarus, on the RTL and the synthesised netlist |
 | `make flow`, `make seq-routed` | the sequencer through the stock OpenROAD flow into build/flow, and its routed netlist as kit transistors |
-| `make sweep` | outside CI: the spectroscopy sweep of the model over a tissue model, written to doc/sweep.md |
+| `make sweep` | outside CI: the spectroscopy sweep of the model over a tissue model, read through its demodulator, written to doc/sweep.md |
 | `make datasheet` | outside CI: the runs and plots of doc/datasheet.md |
 
 `signoff sim signoff/coquia.toml BENCH --corner tt` runs one bench at one corner while designing.
 
 ## Using the model
 
-`make model` compiles model/coquia.va with OpenVAF into build/model/coquia.osdi. The model is the macro in NORMAL as a linear, continuous-time block built like the transistors: a transconductance section (the input stage, from the pads to the replica current in the output stage's virtual grounds) drives a transresistance section (the output stage, from that current to the differential output). Each section has its own pair of poles. Around them sit the input-referred white and flicker noise, the capacitance of each pad to common-mode and differential swings, a common-mode path of the gain over the CMRR, and outputs at VCM ± vdiff/2. TONE_P, TONE_N, TEST and TCK are left out.
+`make model` compiles model/coquia.va with OpenVAF into build/model/coquia.osdi. The model is the macro in NORMAL as a linear, continuous-time block built like the transistors: a transconductance section (the input stage, from the pads to the replica current in the output stage's virtual grounds) drives a transresistance section (the output stage, from that current to the differential output). Each section has its own pair of poles. Around them sit the input-referred white and flicker noise, the capacitance of each pad to common-mode and differential swings, a common-mode path of the gain over the CMRR, and outputs at VCM ± vdiff/2. Its demodulator multiplies OUTP − OUTN by the sign of each LO and low-passes the two products into IOUT and QOUT, so that the averaged outputs are the system's I and Q. TONE_P, TONE_N, TEST and TCK are left out, and so are DCLK, DEMOD and POL: the model takes LO_I and LO_Q straight, and a bench inverts both for a POL read.
 
 | Pin | Function |
 |---|---|
@@ -119,6 +119,8 @@ The project needs the `signoff` command, which judges every row of the specifica
 | INP_PAD, INN_PAD | inputs, with their pad capacitances |
 | VCM | output common-mode reference; the common-mode input is taken against it |
 | OUTP, OUTN | VCM + out_cm_offset ± vdiff/2, each through `r_out` |
+| LO_I, LO_Q | logic inputs, each taken as its sign about VDD/2 (a tanh over `lo_width`, so that no crossing event is needed) |
+| IOUTP, IOUTN, QOUTP, QOUTN | VCM ± half of each channel's filtered product, each through `r_out` |
 
 | Parameter | Unit | Meaning |
 |---|---|---|
@@ -133,32 +135,50 @@ The project needs the `signoff` command, which judges every row of the specifica
 | out_cm_offset | V | output common mode less VCM |
 | r_out | Ω | output resistance of each side (100 Ω) |
 | idd | A | supply current |
+| conversion_i, conversion_q | none | each channel's averaged output over (2/π) times the amplitude of OUTP − OUTN |
+| delay_i, delay_q | s | each channel's delay of OUTP − OUTN against its LO, a first-order lag, or a lead when negative |
+| f_demod | Hz | corner of each channel's first-order low-pass |
+| lo_width | V | smoothing of the LO sign (30 mV, not fitted) |
 
-Both stages of the transistors invert, so gm and rt are given as magnitudes and the gain at low frequency is gm·rt. The model bench (bench model in signoff/coquia.toml) fits them at each corner on the netlist that signoff hands it, with cfia_input extracted today. The transconductance run drives the probe with the output stage's virtual grounds held at the output common mode and reads the current into them. The transresistance run injects ±1/2 A into the virtual grounds with the inputs at rest. Each is fitted on its own from 10 kHz to 10 MHz. Noise comes from .noise and the pad capacitances from the pad currents of the whole circuit. cmrr_db is the worst CMRR at 1 MHz of the cmrr bench's 30 mismatch samples (seeds 1 to 30), from the bench's own AC runs at that corner. The parameters, every sample's CMRR and the comparison go to coquia_params.json in the corner's run folder (build/signoff/coquia/spec/model/CORNER/).
+Both stages of the transistors invert, so gm and rt are given as magnitudes and the gain at low frequency is gm·rt. The model bench (bench model in signoff/coquia.toml) fits them at each corner on the netlist that signoff hands it, with cfia_input, cfia_output and cfia_cmfb extracted. The transconductance run drives the probe with the output stage's virtual grounds held at the output common mode and reads the current into them. The transresistance run injects ±1/2 A into the virtual grounds with the inputs at rest. Each is fitted on its own from 10 kHz to 10 MHz. Noise comes from .noise and the pad capacitances from the pad currents of the whole circuit. cmrr_db is the worst CMRR at 1 MHz of the cmrr bench's 30 mismatch samples (seeds 1 to 30), from the bench's own AC runs at that corner. The parameters, every sample's CMRR and the comparison go to coquia_params.json in the corner's run folder (build/signoff/coquia/spec/model/CORNER/).
 
-The bench then runs the model behind the probe and compares it with the transistors behind the probe. Nothing in the fit looks at the whole macro's −3 dB point, so bw_ratio (the model's bandwidth over the transistors') is a true comparison. The bench also prints the gain and phase of both at 1 MHz and 10 MHz. The run of all five corners (`signoff sim signoff/coquia.toml model -j 2`, cfia_input extracted, the other blocks schematic, sequencer routed) gave:
+The demodulator comes from a block run of cfia_demod with cfia_bias at the same corner (model/decks/demod_transistors.spice), driven as benches/demod_block.spice drives it: a 50 mV peak differential tone at 1 MHz from ideal sources on OUTP and OUTN, LOs with 1 ns edges through 1 kΩ and 20 fF, 2 pF on each output, and two tone phases 90° apart, each read with POL low and then high after eight filter time constants. A channel of conversion g and phase error θ reads I = g·(2/π)·A·cos(φ + θ) and Q = −g·(2/π)·A·sin(φ + θ) for a tone of phase φ, so the two tone phases give g and θ of each channel on its own, and θ becomes the delay −θ/(2π·1 MHz). f_demod is a one-pole fit from 10 kHz to 1 MHz to an AC run of the same deck with DEMOD, LO_I and LO_Q held high. The block run is 37 µs of transient and takes about 18 s a corner.
+
+The bench then runs the model behind the probe and compares it with the transistors behind the probe. Nothing in the fit looks at the whole macro's −3 dB point, so bw_ratio (the model's bandwidth over the transistors') is a true comparison. The bench also prints the gain and phase of both at 1 MHz and 10 MHz. It then runs the model's demodulator with the block run's drive (model/decks/demod_model.spice), with its LO inputs taken ahead of the 1 kΩ drive, because the fitted delays already hold the delay of that drive into the cell's switches. It prints the conversion at tone phase 0 (demod_conversion_model and demod_conversion_transistors), the phase error (demod_phase_model_deg and demod_phase_transistors_deg, the larger in magnitude of the two tone phases' errors, as the demod bench takes it, with its sign) and the I/Q mismatch of both. These figures are fitted at this frequency and drive, so their agreement shows that the model realises its parameters (the signs of both channels, the LO, the delay section and the filter) and predicts nothing. The bench refuses a model whose channel corner in its own AC run is more than 2% off f_demod. The run of all five corners (`signoff sim signoff/coquia.toml model -j 2`, cfia_input, cfia_output and cfia_cmfb extracted, the other blocks schematic, sequencer routed) gave:
 
 | Corner | bw_ratio | Model bandwidth | Transistors | Gain at 1 MHz, model / transistors | Phase at 1 MHz, model / transistors | Gain at 10 MHz, model / transistors | cmrr_db (sample) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.965 | 2.86 MHz | 2.96 MHz | 47.21 / 47.25 V/V | −28.5° / −29.1° | 10.4 / 12.5 V/V | 85.64 dB (28) |
-| ss_cold | 0.989 | 2.28 MHz | 2.30 MHz | 45.80 / 45.75 V/V | −36.3° / −37.3° | 5.7 / 6.6 V/V | 79.69 dB (3) |
-| ss_hot | 0.988 | 2.33 MHz | 2.36 MHz | 45.85 / 45.80 V/V | −34.3° / −35.2° | 7.0 / 8.4 V/V | 80.41 dB (3) |
-| ff_cold | 0.942 | 3.59 MHz | 3.81 MHz | 48.24 / 48.31 V/V | −23.0° / −23.3° | 15.1 / 18.6 V/V | 86.28 dB (28) |
-| ff_hot | 0.949 | 3.56 MHz | 3.75 MHz | 47.99 / 48.04 V/V | −22.6° / −22.9° | 15.6 / 19.2 V/V | 82.60 dB (26) |
+| tt | 0.967 | 2.90 MHz | 3.00 MHz | 47.29 / 47.31 V/V | −28.3° / −29.0° | 10.5 / 12.8 V/V | 80.06 dB (17) |
+| ss_cold | 0.992 | 2.31 MHz | 2.33 MHz | 45.90 / 45.82 V/V | −36.1° / −37.2° | 5.7 / 6.8 V/V | 75.91 dB (17) |
+| ss_hot | 0.991 | 2.37 MHz | 2.39 MHz | 45.95 / 45.87 V/V | −34.1° / −35.1° | 7.1 / 8.6 V/V | 76.31 dB (17) |
+| ff_cold | 0.941 | 3.64 MHz | 3.87 MHz | 48.29 / 48.35 V/V | −22.9° / −23.2° | 15.3 / 19.0 V/V | 81.80 dB (17) |
+| ff_hot | 0.949 | 3.62 MHz | 3.81 MHz | 48.04 / 48.09 V/V | −22.4° / −22.7° | 15.8 / 19.6 V/V | 84.12 dB (7) |
+
+| Corner | Phase error at 1 MHz, model / transistors | Conversion at 1 MHz, model / transistors | I/Q mismatch, model / transistors | f_demod | delay_i / delay_q |
+|---|---|---|---|---|---|
+| tt | −0.235° / −0.234° | 0.9913 / 0.9915 | 0.014% / 0.015% | 197.1 kHz | 645 / 651 ps |
+| ss_cold | −0.291° / −0.286° | 0.9829 / 0.9836 | −0.005% / 0.002% | 163.7 kHz | 760 / 794 ps |
+| ss_hot | −0.284° / −0.279° | 0.9841 / 0.9849 | −0.006% / 0.001% | 161.5 kHz | 738 / 775 ps |
+| ff_cold | −0.192° / −0.192° | 0.9935 / 0.9936 | 0.031% / 0.030% | 244.2 kHz | 527 / 533 ps |
+| ff_hot | −0.183° / −0.182° | 0.9926 / 0.9926 | 0.036% / 0.036% | 240.8 kHz | 504 / 506 ps |
+
+The model's demodulator figures agree with the transistors' within 0.005° and 0.08%, which is the size of the reads' own settling residue. Each read waits 6.5 µs, eight time constants of a 200 kHz filter but only 6.6 of the 162 kHz one at ss_hot. At tt, moving every read 8 µs later moves the transistors' own figures by 0.02% and 0.001° (a scratch run of the same deck). At every corner the model bench now takes 327 to 418 s with two corners at once, of which the two demodulator runs take 29 to 31 s.
 
 At tt the same run gives the card below, and a bench of one's own uses it like this:
 
 ```
-.model coquia_tt coquia gm=1.9381m f_gm=12.128e6 q_gm=0.6558 rt=25.807e3 f_rt=11.156e6
-+ q_rt=0.2470 cmrr_db=85.64 vn_white=10.10e-9 f_corner=68.6e3 cin_cm_p=0.515p
-+ cin_cm_n=0.515p cin_dm_p=0.377p cin_dm_n=1.695p out_cm_offset=3.3m idd=0.782m
-nmacro vdd 0 inp_pad inn_pad vcm outp outn coquia_tt
+.model coquia_tt coquia gm=1.9382m f_gm=12.063e6 q_gm=0.6608 rt=25.807e3 f_rt=10.860e6
++ q_rt=0.2559 cmrr_db=80.06 vn_white=10.10e-9 f_corner=68.6e3 cin_cm_p=0.515p
++ cin_cm_n=0.515p cin_dm_p=0.377p cin_dm_n=1.695p out_cm_offset=3.3m idd=0.783m
++ conversion_i=0.99149 conversion_q=0.99134 delay_i=645p delay_q=651p
++ f_demod=197.14e3
+nmacro vdd 0 inp_pad inn_pad vcm outp outn lo_i lo_q ioutp ioutn qoutp qoutn coquia_tt
 .control
 pre_osdi build/model/coquia.osdi
 .endc
 ```
 
-The model leaves out the test mode, offset, distortion, slew and output swing, supply rejection and the negative real part of the pad admittance. That last one is why the model's bandwidth behind the probe is 1 to 6% short of the transistors', while its 1 MHz gain is within 0.15% and its phase within 1.1°. Above 5 MHz two poles a stage fall faster than the transistors, so at 10 MHz the model is 15 to 19% low. It holds one corner's figures, so a bench must load the card of the corner that it runs. `make sweep` runs it behind the probe over a tissue model from 1 kHz to 10 MHz at an excitation of 5 µA, and refuses an excitation whose peak input would pass the smallest largest input for −40 dBc THD in the datasheet's table (20.3 mV, ds thd at ss_cold). doc/sweep.md records that run.
+The model leaves out the test mode, offset, distortion, slew and output swing, supply rejection and the negative real part of the pad admittance. That last one is why the model's bandwidth behind the probe is 1 to 6% short of the transistors', while its 1 MHz gain is within 0.2% and its phase within 1.2°. Above 5 MHz two poles a stage fall faster than the transistors, so at 10 MHz the model is 16 to 19% low. Its demodulator has no offset, charge injection, power-down or park, and its conversion and delay are those at 1 MHz. The transistors' conversion at 100 kHz is within 0.08% of that at 1 MHz at every corner (demod_block bench, in the design notes). It holds one corner's figures, so a bench must load the card of the corner that it runs. `make sweep` reads the tissue model through the demodulator from 1 kHz to 1 MHz against a 1 kΩ calibration resistor, and runs the output alone from 1 kHz to 10 MHz, at an excitation of 5 µA. It refuses an excitation whose peak input would pass the smallest largest input for −40 dBc THD in the datasheet's table (20.3 mV, ds thd at ss_cold). doc/sweep.md records that run.
 
 ## Files
 
