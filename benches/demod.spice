@@ -14,10 +14,10 @@
 
 * Each read starts FIRST DCLK periods after its session's first edge. After a POL
 * change, LAG periods pass before a read counts, for the LO to invert.
-.param first_a=24 first_b=4 lag=3 length_a=72 length_b=14
+.param first_a=4 first_b=4 lag=3 length_a=64 length_b=14
 
 * schedule
-.param demod_a=0.5u clock_a=1u
+.param demod_a=0.5u clock_a=2.5u
 .param part_a={(lag + length_a) * fast}
 .param a0={clock_a + (first_a + change) * fast}
 .param a1={a0 + part_a} a2={a0 + 2 * part_a} a3={a0 + 3 * part_a}

@@ -6,6 +6,7 @@
 .include ../build/cells/cfia_output.spice
 .include ../build/cells/cfia_cmfb.spice
 .include ../build/cells/cfia_testnet.spice
+.include ../build/cells/cfia_demod.spice
 .include probe.spice
 .include rig.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

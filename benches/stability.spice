@@ -15,10 +15,14 @@ vtone_p tone_p 0 {vcm}
 vtone_n tone_n 0 {vcm}
 vtest test 0 0
 vtck tck 0 0
-xcore vdd 0 inp_pad inn_pad vcm tone_p tone_n test tck outp outn
+xcore vdd 0 inp_pad inn_pad vcm tone_p tone_n test tck outp outn 0 0 0 ioutp ioutn qoutp qoutn
 + o1 o2 g1 g2 vgp vgn amp_p amp_n cmc_out cmc_in cmd_out cmd_in cas_out cas_in coquia_core
 cload_p outp 0 2p
 cload_n outn 0 2p
+cload_ip ioutp 0 2p
+cload_in ioutn 0 2p
+cload_qp qoutp 0 2p
+cload_qn qoutn 0 2p
 
 * input loop, both halves
 vbreak_i1 g1 o2 dc 0 ac 0

@@ -12,9 +12,13 @@ rtck TCK_SRC TCK 50 noisy={noisy}
 xprobe TISSUE_P TISSUE_N PROBE_P PROBE_N VCM probe noisy={noisy} rspread={rspread}
 vpad_p PROBE_P INP_PAD 0
 vpad_n PROBE_N INN_PAD 0
-xdut VDD 0 INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN coquia
+xdut VDD 0 INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN 0 0 0 IOUTP IOUTN QOUTP QOUTN coquia
 cload_p OUTP 0 2p
 cload_n OUTN 0 2p
+cload_ip IOUTP 0 2p
+cload_in IOUTN 0 2p
+cload_qp QOUTP 0 2p
+cload_qn QOUTN 0 2p
 .ends sensed_rig
 
 * The probe of benches/probe.spice with the positive electrode's spreading
@@ -43,7 +47,11 @@ rtone_n TONE_N_SRC TONE_N 50
 rtest TEST_SRC TEST 50
 rtck TCK_SRC TCK 50
 xprobe TISSUE_P TISSUE_N INP_PAD INN_PAD VCM unequal_probe imbalance={imbalance}
-xdut VDD 0 INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN coquia
+xdut VDD 0 INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN 0 0 0 IOUTP IOUTN QOUTP QOUTN coquia
 cload_p OUTP 0 2p
 cload_n OUTN 0 2p
+cload_ip IOUTP 0 2p
+cload_in IOUTN 0 2p
+cload_qp QOUTP 0 2p
+cload_qn QOUTN 0 2p
 .ends unequal_rig

@@ -7,8 +7,10 @@
 .include netlists.sp
 .include @NODESET@
 
-.subckt coquia_open VDD VSS INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN VGP VGN
+.subckt coquia_open VDD VSS INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN
++ DCLK DEMOD POL IOUTP IOUTN QOUTP QOUTN VGP VGN
 xcore VDD VSS INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN
++ DCLK DEMOD POL IOUTP IOUTN QOUTP QOUTN
 + O1 O2 O2 O1 VGP VGN VGP VGN CMC CMC CMD CMD CAS CAS coquia_core
 .ends coquia_open
 
@@ -20,9 +22,13 @@ rtone_n TONE_N_SRC TONE_N 50 noisy=0
 rtest TEST_SRC TEST 50 noisy=0
 rtck TCK_SRC TCK 50 noisy=0
 xprobe TISSUE_P TISSUE_N INP_PAD INN_PAD VCM probe noisy=0
-xdut VDD 0 INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN VGP VGN coquia_open
+xdut VDD 0 INP_PAD INN_PAD VCM TONE_P TONE_N TEST TCK OUTP OUTN 0 0 0 IOUTP IOUTN QOUTP QOUTN VGP VGN coquia_open
 cload_p OUTP 0 2p
 cload_n OUTN 0 2p
+cload_ip IOUTP 0 2p
+cload_in IOUTN 0 2p
+cload_qp QOUTP 0 2p
+cload_qn QOUTN 0 2p
 .ends rig_open
 
 .param vcm=0.4
