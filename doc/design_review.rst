@@ -203,3 +203,28 @@ run shows it.
      - moderate
      - Every Mi piece has its own well with the same outline, and each well's capacitance is taken from its area and its perimeter. R1 has Kelvin heads, so no strap carries the gain current in series with R1.
      - the CMRR and gain rows on the extracted netlist with the wells added; make crossings, straps step.
+   * - 33
+     - An LO that starts a fixed number of DCLK edges after a synchronised DEMOD starts one DCLK period apart for DEMOD edges just before and just after a DCLK edge, so a read of Rcal and a read of the tissue in two DEMOD sessions can differ by 90° or more.
+     - serious
+     - The counter and every LO flop are held in reset while DEMOD is low, DEMOD may change only while DCLK is low and half a period before its next rising edge, and LO_I first rises on the third rising DCLK edge after DEMOD rises.
+     - sequencer bench (logic_bench) on the RTL and the synthesised netlist, with DEMOD placed before, on and after a DCLK edge; the impedance bench, which lowers and raises DEMOD between its reads, is written and read 0.095° at tt but is not yet in the sign-off configuration (signoff/pending).
+   * - 34
+     - A single rppd has no inner node, so Rin's distributed delay (RC/6) is missing from the simulation, and the LO path needs about 1 ns at ss.
+     - serious
+     - Rin and Rf are six series rppd units each (RC/6 = 0.46 ns), and the flow's SDC bounds the delay from DCLK to each LO output at 1 ns (0.72 ns at the slow corner).
+     - demod_block bench (demod_block_phase) at every corner on the schematic; the flow's setup figure, which times the 1 ns bound. demod_phase on the whole macro is pending (signoff/pending).
+   * - 35
+     - The impedance rows pass a demodulator whose I and Q conversions differ by 5%, and demod_phase sees the difference only weakly.
+     - serious
+     - The demod benches read two tone phases 90° apart, which give the I and Q conversions apart, and a row holds them within 0.5%.
+     - demod_block bench (demod_block_iq_match) at every corner, and the fault tests/faults/rin_unit_missing.patch, which it catches; demod_iq_match on the whole macro is pending (signoff/pending).
+   * - 36
+     - The demodulator's benches add 1.3 to 2.4 ms of whole-macro transient to CI.
+     - moderate
+     - The filter corner is 200 kHz and the demod bench powers the macro up once a corner. The whole-macro runs still take more than 30 minutes a corner with the transistor-level LO, so they are outside the sign-off configuration for now, and the block bench carries the demodulator's limits in CI.
+     - CI's time; design notes, "Demodulator benches on the whole macro".
+   * - 38
+     - With DCLK at four times the excitation frequency, no LO can weight 3f below one third, so the 30 dB stretch row could never pass.
+     - moderate
+     - DCLK runs at eight times the excitation frequency, and a four-bit Johnson counter gives eight phases, two of which the base design uses.
+     - demod_harmonic (stretch) on the demod bench, pending with that bench; the eight-phase channel is not built.

@@ -15,6 +15,8 @@ The replicas must see the same drain voltage as Ms, whose drains S1 and S2 follo
    TP,TN ──[tone sw]──► INP,INN                              ▲ CMC      │
    VCM ──[short sw]──► INP,INN                      cfia_cmfb ◄─────────┘
  TEST, TCK ──► cfia_seq ──► pad_req, tone_req, short_req ──► cfia_testnet (interlocked drivers)
+ DCLK, DEMOD, POL ──► cfia_seq (cfia_lo) ──► LO_I, LO_IB, LO_Q, LO_QB ──┐
+ OUTP, OUTN ──Rin──[LO switches]──► cfia_demod (two channels, Rf||Cf) ◄─┘ ──► IOUTP/N, QOUTP/N
  cfia_bias ──► VBN, VBP to every block
 ```
 
@@ -65,7 +67,7 @@ The drawn blocks' devices are renumbered by the extraction, so the ac bench now 
 
 The whole table, with every corner, is written to build/signoff/coquia/spec/table.md by each run. The crossings are run outside CI by `make crossings`. doc/crossings.md records its strap step on the current layout: with Magic's resistance extraction of all three drawn blocks the gain at 10 kHz is 49.72 to 49.97 V/V over the five corners. Its other steps (supply, temperature and passive crossings, the electrode bias at 0.35 and 0.50 V with THD under the tone, the mismatch samples at ss_cold and the schematic margins) were last run before cfia_output and cfia_cmfb were drawn, when every row was met there, and have not been run again on this netlist. The range of electrode bias over which the macro can be used is in doc/datasheet.md: every device stays saturated from 0.30 to 0.50 V, and THD under the 50 mV common-mode tone stays at −40 dBc or better from 0.35 to 0.50 V and at −50 dBc or better from 0.40 to 0.45 V (ds thd and margins at the five corners, cfia_input and cfia_cmfb extracted).
 
-The synchronous demodulator is not built yet. Its rows and its two cells are listed in signoff/pending, so `signoff run signoff/coquia.toml` ends in SIGNOFF OPEN, and that list is all that is open.
+The synchronous demodulator is built as first-cut transistors: cfia_demod (schematic) and the LO, cfia_lo, in the logic block. DEMOD may change only while DCLK is low and at least half a DCLK period before its next rising edge. LO_I then first rises on the third rising DCLK edge after DEMOD rises, which is the phase reference, and LO_Q follows two DCLK periods later. POL takes effect on the third rising edge after it changes. cfia_demod alone meets its own rows at every corner (demod_block and demod_loop benches, schematic): phase error 0.18 to 0.29°, conversion at 1 MHz over 100 kHz 0.9992 to 1.0000, I/Q mismatch 0.01 to 0.03%, and phase margins above 78°. The whole-macro demod, impedance and DEMOD power benches are written (benches/demod.spice, benches/impedance.spice) but are not yet in the sign-off configuration, because one corner of the transistor-level LO at DCLK 8 MHz takes more than 30 minutes. The impedance bench read 0.080% and 0.095° at tt. Those rows stand in signoff/pending with their reasons, so `signoff run signoff/coquia.toml` ends in SIGNOFF OPEN, and that list is all that is open.
 
 ## Ports
 
@@ -78,6 +80,10 @@ The synchronous demodulator is not built yet. Its rows and its two cells are lis
 | TEST | digital in | 1 opens the pad switches and enables the sequencer; weak on-chip pull-down |
 | TCK | digital in | tester clock; each rising edge steps the sequencer |
 | OUTP, OUTN | analog out | differential output, common mode VCM, 2 pF each |
+| DCLK | digital in | eight times the excitation frequency (8 kHz to 8 MHz) |
+| DEMOD | digital in | 1 runs the demodulator; 0 powers it down, resets the LO and parks IOUT and QOUT at VCM |
+| POL | digital in | inverts both LOs, for the second of two reads whose difference cancels offset |
+| IOUTP, IOUTN, QOUTP, QOUTN | analog out | I and Q around VCM, 2 pF each |
 
 ## Test mode
 
