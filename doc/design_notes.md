@@ -423,4 +423,4 @@ These are the demod_loop bench at each corner on the schematic, the worse of the
 
 ## Demodulator benches on the whole macro
 
-**Run time of the transistor-level LO.** The demod bench reads the whole macro for about 105 µs, 56 µs of it with DCLK at 8 MHz, and the impedance bench about 100 µs with DCLK at 800 kHz. The impedance bench took 28 minutes at tt, and the demod bench was stopped by signoff's 30-minute time-out at tt before it finished (both with the three blocks extracted, on a machine shared with other runs). A 4 µs piece of the impedance run gave 10 time steps per 100 ns between DCLK edges and 200 to 300 steps at each edge, where the 18 flops of the logic block switch, at about 60 ms a step for the 2,050 devices of the macro. KLU, a chgtol of 1e-15 and a trtol of 20 each changed the time of that piece by less than 20%. Five corners of these benches, and a fault that reruns one of them, can't fit a CI under 30 minutes, so they are not yet in signoff/coquia.toml and their rows stand in signoff/pending. At tt the impedance bench read a magnitude error of 0.080% and a phase error of 0.095°. cfia_demod alone is held to the same limits at every corner by the demod_block bench, and its op-amps' loops by the demod_loop bench.
+**Run time of the transistor-level LO.** The demod bench reads the whole macro for about 105 µs, 56 µs of it with DCLK at 8 MHz, and the impedance bench about 100 µs with DCLK at 800 kHz. The impedance bench took 28 minutes at tt, and the demod bench was stopped by signoff's 30-minute time-out at tt before it finished (both with the three blocks extracted, on a machine shared with other runs). A 4 µs piece of the impedance run gave 10 time steps per 100 ns between DCLK edges and 200 to 300 steps at each edge, where the 18 flops of the logic block switch, at about 60 ms a step for the 2,050 devices of the macro. KLU, a chgtol of 1e-15 and a trtol of 20 each cut the time of that piece by only 12 to 20% (125 s without them, one run each on the shared machine). Five corners of these benches, and a fault that reruns one of them, can't fit a CI under 30 minutes, so they are not yet in signoff/coquia.toml and their rows stand in signoff/pending. At tt the impedance bench read a magnitude error of 0.080% and a phase error of 0.095°. cfia_demod alone is held to the same limits at every corner by the demod_block bench, and its op-amps' loops by the demod_loop bench.
