@@ -44,7 +44,7 @@ CORNER_ROWS = [
     ("Whole-circuit gain from power-up, sequencer acting", "rows", "system", "gain", "V/V", 2),
     ("TONE reading over probe gain", "rows", "system", "tone_ratio", "", 4),
     ("Smallest gap between a pad gate and a test gate", "rows", "system", "min_gate_gap_ns", "ns", 2),
-    ("Recovery of the probe tone after TEST falls", "rows", "system", "recovery_us", "µs", 3),
+    ("Recovery of the probe tone to within 5% after TEST falls at a zero crossing of the tone", "rows", "system", "recovery_us", "µs", 3),
     ("Settling after the supply ramp ends (1 µs and 1 ms ramps)", "rows", "startup", "settle_us", "µs", 2),
     ("Output common mode settled after a 1 µs ramp, from its start", "rows", "startup", "settle_out_cm_fast_from_ramp_start_us", "µs", 2),
     ("Phase margin, input loop", "rows", "stability", "pm_input_deg", "°", 1),
@@ -53,7 +53,7 @@ CORNER_ROWS = [
     ("Phase margin, cascode driver loop", "rows", "stability", "pm_cas_deg", "°", 1),
     ("Input loop gain T at 10 kHz", "rows", "stability", "t_input_10k", "", 1),
     ("Power, NORMAL", "corners", "states", "power_normal_mw", "mW", 3),
-    ("Power, GAP", "corners", "states", "power_gap_mw", "mW", 3),
+    ("Power, GAP held for 5 µs", "corners", "states", "power_gap_mw", "mW", 3),
     ("Power, TONE", "corners", "states", "power_tone_mw", "mW", 3),
     ("Power, SHORT", "corners", "states", "power_short_mw", "mW", 3),
     ("Lowest VCM with the gain within 46 to 54 V/V", "response", "response", "vcm_min_v", "V", 3),
@@ -66,6 +66,14 @@ CORNER_ROWS = [
     ("INN_PAD capacitance at 100 kHz", "response", "response", "pad_n_c_100k_pf", "pF", 3),
     ("INN_PAD conductance at 1 MHz", "response", "response", "pad_n_g_1m_us", "µS", 2),
     ("INN_PAD capacitance at 1 MHz", "response", "response", "pad_n_c_1m_pf", "pF", 3),
+]
+
+# notes under the corner table
+CORNER_NOTES = [
+    "The system bench lowers TEST at a zero crossing of the probe tone and from SHORT, where the output already sits near zero. "
+    "At any other phase the output must first settle to the tone, which takes longer.",
+    "In GAP every switch is open and INP and INN float, and leakage moves them away from VCM. "
+    "A tester should neither wait nor measure supply current in GAP.",
 ]
 
 
@@ -158,6 +166,8 @@ def vcm_table(out):
 def generated(out):
     lines = [BEGIN, "", "### Over the five corners", ""]
     lines += corner_table(out)
+    for note in CORNER_NOTES:
+        lines += ["", note]
     lines += ["", "### Mismatch, imbalance and amplitude", ""]
     lines += other_table(out)
     lines += ["", "### VCM range", ""]

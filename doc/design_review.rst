@@ -228,3 +228,8 @@ run shows it.
      - moderate
      - DCLK runs at eight times the excitation frequency, and a four-bit Johnson counter gives eight phases, two of which the base design uses.
      - demod_harmonic (stretch) on the demod bench, pending with that bench; the eight-phase channel is not built.
+   * - 39
+     - The documents stated the tone recovery, the CMRR rows and the power in GAP more widely than their runs hold.
+     - minor
+     - Each now names its condition: a zero crossing, samples at tt, a 5 µs GAP.
+     - README and datasheet.

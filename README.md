@@ -29,8 +29,8 @@ The figures below come from one run of .ci/run on a clean clone (`signoff run` o
 | Differential gain at 10 kHz | 46 to 54 V/V | 49.75 V/V | ss_hot | ac | three drawn blocks extracted |
 | −3 dB bandwidth | at least 1.2 MHz | 2.33 MHz | ss_cold | ac | three drawn blocks extracted |
 | Input-referred noise at 100 kHz, switches included | at most 20 nV/√Hz | 15.0 nV/√Hz | ss_hot | noise | three drawn blocks extracted |
-| CMRR at 1 MHz, 50 mV CM tone, worst of 30 mismatch samples | at least 70 dB | 83.3 dB | tt, sample 17 | cmrr | three drawn blocks extracted |
-| CMRR at 1 MHz, stretch | at least 80 dB | 83.3 dB | tt, sample 17 | cmrr | three drawn blocks extracted |
+| CMRR at 1 MHz, 50 mV CM tone, worst of 30 mismatch samples | at least 70 dB | 83.3 dB on the samples, which run at tt alone; 75.9 dB at ss_cold from the model bench's AC runs | tt, sample 17; ss_cold, sample 17 | cmrr; model | three drawn blocks extracted |
+| CMRR at 1 MHz, stretch | at least 80 dB | missed at ss_cold (75.9 dB) and ss_hot (76.3 dB) in the model bench's AC runs; 83.3 dB on the samples at tt | ss_cold and ss_hot, sample 17; tt, sample 17 | model; cmrr | three drawn blocks extracted |
 | THD, 6.36 mV peak at 100 kHz | at most −40 dBc | −75.0 dBc | ss_cold | thd | three drawn blocks extracted |
 | Test-path gain × 100 over direct-path gain | 0.97 to 1.03 | 1.0007 | ss_cold | testpath | three drawn blocks extracted |
 | Power in normal mode | at most 1.2 mW | 0.939 mW | tt | power | three drawn blocks extracted |
@@ -51,6 +51,8 @@ The figures below come from one run of .ci/run on a clean clone (`signoff run` o
 | Setup slack, 5% derate, TCK at 10 MHz | at least 0 ns | 48.95 ns | slow | flow | routed, extracted parasitics |
 | Hold slack, 5% derate | at least 0 ns | 0.166 ns | fast | flow | routed, extracted parasitics |
 
+The CMRR rows' 30 mismatch samples run at tt alone. The model bench takes the same 30 samples through AC runs at every corner (the model table below), where the worst at 1 MHz is 75.9 dB at ss_cold and 76.3 dB at ss_hot. The 70 dB row holds at both slow corners, and the 80 dB stretch row is missed at both. At tt that AC reading gives 80.1 dB, where the cmrr bench reads 83.3 dB from the transient of its 50 mV common-mode tone.
+
 Beside the rows, the same runs print the figures that the design review asked for:
 
 | Figure | Value | Corner | Bench |
@@ -61,7 +63,7 @@ Beside the rows, the same runs print the figures that the design review asked fo
 | Untrimmed input offset, 30 mismatch samples | 445 µV standard deviation, 1.01 mV largest | tt | cmrr |
 | TONE reading over probe gain | 1.0005 to 1.0007 | every corner | system |
 | Smallest gap between a pad gate and a test gate | 0.64 ns | ff_cold | system |
-| Recovery of the probe tone after TEST falls, longest | 0.028 µs | ss_cold | system |
+| Recovery of the probe tone to within 5% after TEST falls at a zero crossing of the tone, longest | 0.028 µs | ss_cold | system |
 
 The drawn blocks' devices are renumbered by the extraction, so the ac bench now judges the saturation of the bias devices alone, and the margins of every device come from the margins bench on the schematic (`make crossings`, margins step). The schematics have not changed since its last run, which gave 53.1 mV at xin.xmt (ss_cold), but doc/crossings.md now holds only the strap step, so that figure is not in the current record.
 
@@ -87,12 +89,12 @@ The synchronous demodulator is built as first-cut transistors: cfia_demod (schem
 
 ## Test mode
 
-TEST low resets the sequencer asynchronously to NORMAL. TEST high opens the pad switches at once. The first two rising TCK edges pass TEST through a two-flip-flop synchroniser, the third enters TONE, and every further edge steps GAP, SHORT, GAP, TONE and so on. TEST may change only while TCK is low and at least half a TCK period before the next rising edge, which makes the edge count exact. The switch drivers in cfia_testnet are interlocked, so a pad gate rises only after both test gates have fallen and the other way round.
+TEST low resets the sequencer asynchronously to NORMAL. TEST high opens the pad switches at once. The first two rising TCK edges pass TEST through a two-flip-flop synchroniser, the third enters TONE, and every further edge steps GAP, SHORT, GAP, TONE and so on. From TEST rising until TONE, and in every GAP, every switch is open and INP and INN float, so leakage moves them away from VCM. A tester should step through these states without waiting and should not measure supply current in GAP. The power in GAP in doc/datasheet.md is that of a GAP held for 5 µs (ds states). TEST may change only while TCK is low and at least half a TCK period before the next rising edge, which makes the edge count exact. The switch drivers in cfia_testnet are interlocked, so a pad gate rises only after both test gates have fallen and the other way round.
 
 | State | Pad switches | Tone switches | Short switches | Used for |
 |---|---|---|---|---|
 | NORMAL | on | off | off | probe measurement |
-| GAP | off | off | off | break before make |
+| GAP | off | off | off | break before make, with INP and INN floating, so keep it short |
 | TONE | off | on | off | gain of the whole path, tone 1:100 |
 | SHORT | off | off | on | offset and noise |
 

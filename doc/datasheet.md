@@ -44,12 +44,12 @@ The input stage is a local current-feedback loop. A PMOS pair takes the two inpu
 
 In normal use TEST is low. The sequencer is then held in NORMAL, the pad switches are on, and the macro amplifies the probe signal continuously. The electrodes must be coupled through blocking capacitors with a bias path to VCM, as in the probe model below, because the inputs carry no DC path of their own.
 
-For production test the tester raises TEST, which opens the pad switches at once. The first two rising edges of TCK pass TEST through a two-flip-flop synchroniser, the third enters TONE, and each further edge steps GAP, SHORT, GAP, TONE and so on. TEST low returns the sequencer to NORMAL asynchronously.
+For production test the tester raises TEST, which opens the pad switches at once. The first two rising edges of TCK pass TEST through a two-flip-flop synchroniser, the third enters TONE, and each further edge steps GAP, SHORT, GAP, TONE and so on. TEST low returns the sequencer to NORMAL asynchronously. From TEST rising until TONE every switch is open, as in GAP, so the tester should clock the three TCK edges without pausing.
 
 | State | Pad switches | Tone switches | Short switches | Used for |
 |---|---|---|---|---|
 | NORMAL | on | off | off | probe measurement |
-| GAP | off | off | off | break before make |
+| GAP | off | off | off | break before make, with INP and INN floating, so keep it short |
 | TONE | off | on | off | gain of the whole path with the tester tone divided 1:100 |
 | SHORT | off | off | on | offset and noise with the inputs tied to VCM |
 
@@ -116,7 +116,7 @@ Min and max are taken over the five corners, each with the corner that sets it, 
 | Whole-circuit gain from power-up, sequencer acting | 49.71 (ss_hot) | 49.92 | 50.04 (ff_cold) | V/V | system, 5 corners | E |
 | TONE reading over probe gain | 1.0005 (ff_cold) | 1.0006 | 1.0007 (ss_cold) |  | system, 5 corners | E |
 | Smallest gap between a pad gate and a test gate | 0.64 (ff_cold) | 0.89 | 1.49 (ss_hot) | ns | system, 5 corners | E |
-| Recovery of the probe tone after TEST falls | 0.000 (ff_cold) | 0.003 | 0.028 (ss_cold) | µs | system, 5 corners | E |
+| Recovery of the probe tone to within 5% after TEST falls at a zero crossing of the tone | 0.000 (ff_cold) | 0.003 | 0.028 (ss_cold) | µs | system, 5 corners | E |
 | Settling after the supply ramp ends (1 µs and 1 ms ramps) | 0.00 (ff_hot) | 0.28 | 0.74 (ss_cold) | µs | startup, 5 corners | E |
 | Output common mode settled after a 1 µs ramp, from its start | 0.92 (ff_hot) | 1.28 | 1.74 (ss_cold) | µs | startup, 5 corners | E |
 | Phase margin, input loop | 52.9 (ff_hot) | 61.8 | 70.2 (ss_cold) | ° | stability, 5 corners | E |
@@ -125,7 +125,7 @@ Min and max are taken over the five corners, each with the corner that sets it, 
 | Phase margin, cascode driver loop | 82.4 (ff_cold) | 84.1 | 86.0 (ss_hot) | ° | stability, 5 corners | E |
 | Input loop gain T at 10 kHz | 31.9 (ss_cold) | 37.2 | 40.1 (ff_cold) |  | stability, 5 corners | E |
 | Power, NORMAL | 0.562 (ss_cold) | 0.939 | 1.703 (ff_hot) | mW | ds states, 5 corners | E |
-| Power, GAP | 0.562 (ss_cold) | 0.939 | 1.703 (ff_hot) | mW | ds states, 5 corners | E |
+| Power, GAP held for 5 µs | 0.562 (ss_cold) | 0.939 | 1.703 (ff_hot) | mW | ds states, 5 corners | E |
 | Power, TONE | 0.562 (ss_cold) | 0.939 | 1.703 (ff_hot) | mW | ds states, 5 corners | E |
 | Power, SHORT | 0.562 (ss_cold) | 0.939 | 1.703 (ff_hot) | mW | ds states, 5 corners | E |
 | Lowest VCM with the gain within 46 to 54 V/V | 0.100 (ss_cold) | 0.150 | 0.300 (ff_hot) | V | ds response, 5 corners | E |
@@ -138,6 +138,10 @@ Min and max are taken over the five corners, each with the corner that sets it, 
 | INN_PAD capacitance at 100 kHz | 1.562 (ff_hot) | 1.657 | 1.832 (ss_cold) | pF | ds response, 5 corners | E |
 | INN_PAD conductance at 1 MHz | −3.42 (ss_cold) | −2.52 | −1.76 (ff_hot) | µS | ds response, 5 corners | E |
 | INN_PAD capacitance at 1 MHz | 1.578 (ff_hot) | 1.695 | 1.917 (ss_cold) | pF | ds response, 5 corners | E |
+
+The system bench lowers TEST at a zero crossing of the probe tone and from SHORT, where the output already sits near zero. At any other phase the output must first settle to the tone, which takes longer.
+
+In GAP every switch is open and INP and INN float, and leakage moves them away from VCM. A tester should neither wait nor measure supply current in GAP.
 
 ### Mismatch, imbalance and amplitude
 
