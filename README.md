@@ -29,18 +29,18 @@ The figures below come from one run of .ci/run on a clean clone (`signoff run` o
 | Differential gain at 10 kHz | 46 to 54 V/V | 49.75 V/V | ss_hot | ac | three drawn blocks extracted |
 | −3 dB bandwidth | at least 1.2 MHz | 2.33 MHz | ss_cold | ac | three drawn blocks extracted |
 | Input-referred noise at 100 kHz, switches included | at most 20 nV/√Hz | 15.0 nV/√Hz | ss_hot | noise | three drawn blocks extracted |
-| CMRR at 1 MHz, 50 mV CM tone, worst of 30 mismatch samples | at least 70 dB | 83.3 dB on the samples, which run at tt alone; 75.9 dB at ss_cold from the model bench's AC runs | tt, sample 17; ss_cold, sample 17 | cmrr; model | three drawn blocks extracted |
-| CMRR at 1 MHz, stretch | at least 80 dB | missed at ss_cold (75.9 dB) and ss_hot (76.3 dB) in the model bench's AC runs; 83.3 dB on the samples at tt | ss_cold and ss_hot, sample 17; tt, sample 17 | model; cmrr | three drawn blocks extracted |
+| CMRR at 1 MHz, 50 mV CM tone, worst of 30 mismatch samples | at least 70 dB | 80.0 dB on the samples, which run at tt alone; 75.9 dB at ss_cold in the model bench's AC runs | tt and ss_cold, sample 17 | cmrr; model | three drawn blocks extracted |
+| CMRR at 1 MHz, stretch | at least 80 dB | 80.04 dB on the samples at tt; missed at ss_cold (75.9 dB) and ss_hot (76.3 dB) in the model bench's AC runs | tt, ss_cold and ss_hot, sample 17 | cmrr; model | three drawn blocks extracted |
 | THD, 6.36 mV peak at 100 kHz | at most −40 dBc | −75.0 dBc | ss_cold | thd | three drawn blocks extracted |
 | Test-path gain × 100 over direct-path gain | 0.97 to 1.03 | 1.0007 | ss_cold | testpath | three drawn blocks extracted |
 | Power in normal mode | at most 1.2 mW | 0.939 mW | tt | power | three drawn blocks extracted |
-| Whole circuit from power-up, sequencer acting | 46 to 54 V/V | 49.92 V/V | tt | system | three drawn blocks extracted |
+| Whole circuit from power-up, sequencer acting | 46 to 54 V/V | 49.91 V/V | tt | system | three drawn blocks extracted |
 | The same at every corner | 46 to 54 V/V | 49.71 V/V | ss_hot | system | three drawn blocks extracted |
 | Phase margin, input loop | at least 45° | 52.5° | ff_hot | stability | three drawn blocks extracted |
-| Phase margin, output op-amp loop | at least 45° | 63.0° | ff_hot | stability | three drawn blocks extracted |
-| Phase margin, CMFB loop | at least 45° | 68.6° | ff_hot | stability | three drawn blocks extracted |
+| Phase margin, output op-amp loop | at least 45° | 62.8° | ff_hot | stability | three drawn blocks extracted |
+| Phase margin, CMFB loop | at least 45° | 68.3° | ff_hot | stability | three drawn blocks extracted |
 | Phase margin, cascode driver loop (project row) | at least 45° | 81.7° | ff_cold | stability | three drawn blocks extracted |
-| Settling after 1 µs and 1 ms supply ramps: bias, replica gate drive, supply current and output CM | at most 50 µs | 0.78 µs after the ramp ends | ss_cold | startup | three drawn blocks extracted |
+| Settling after 1 µs and 1 ms supply ramps: bias, replica gate drive, supply current and output CM | at most 50 µs | 0.80 µs after the ramp ends | ss_cold | startup | three drawn blocks extracted |
 | Phase margin of the drawn input stage alone (coquia_input) | at least 45° | 52.7° | ff_hot | input_loop | cfia_input extracted, the rest schematic |
 | Phase margin of the drawn output stage alone (coquia_output) | at least 45° | 63.4° | ff_hot | output_loop | cfia_output extracted, the rest schematic |
 | Phase margin of the drawn CMFB alone (coquia_cmfb) | at least 45° | 73.6° | ff_hot | cmfb_loop | cfia_cmfb extracted, the rest schematic |
@@ -48,10 +48,10 @@ The figures below come from one run of .ci/run on a clean clone (`signoff run` o
 | Failed checks of the sequencer's testbench | none | 0 | RTL and synthesised netlist | seqbench | logic |
 | Outputs left unknown after reset | none | 0 | RTL and synthesised netlist | seqbench | logic |
 | Detailed-routing violations of the sequencer | none | 0 | | flow | routed |
-| Setup slack, 5% derate, TCK at 10 MHz | at least 0 ns | 48.95 ns | slow | flow | routed, extracted parasitics |
-| Hold slack, 5% derate | at least 0 ns | 0.166 ns | fast | flow | routed, extracted parasitics |
+| Setup slack, 5% derate, TCK at 10 MHz, DCLK at 8 MHz and the 1 ns bound from DCLK to each LO | at least 0 ns | 0.280 ns | slow | flow | routed, extracted parasitics |
+| Hold slack, 5% derate | at least 0 ns | 0.102 ns | fast | flow | routed, extracted parasitics |
 
-The CMRR rows' 30 mismatch samples run at tt alone. The model bench takes the same 30 samples through AC runs at every corner (the model table below), where the worst at 1 MHz is 75.9 dB at ss_cold and 76.3 dB at ss_hot. The 70 dB row holds at both slow corners, and the 80 dB stretch row is missed at both. At tt that AC reading gives 80.1 dB, where the cmrr bench reads 83.3 dB from the transient of its 50 mV common-mode tone.
+The CMRR rows' 30 mismatch samples run at tt alone, where the worst (sample 17) reads 80.04 dB from the transient of the 50 mV common-mode tone, so the stretch row holds there by 0.04 dB. The model bench takes the same 30 samples through AC runs at every corner (the model table below). Its worst at 1 MHz is 80.06 dB at tt, 75.9 dB at ss_cold and 76.3 dB at ss_hot, so the 70 dB row holds at both slow corners and the 80 dB stretch row is missed at both.
 
 Beside the rows, the same runs print the figures that the design review asked for:
 
@@ -60,7 +60,7 @@ Beside the rows, the same runs print the figures that the design review asked fo
 | Input loop gain T at 10 kHz, lowest | 31.9 | ss_cold | stability |
 | Virtual-ground common mode | 0.385 to 0.400 V | ff_cold to ss_hot | ac |
 | Replica drain against Ms drain, largest | 17.1 mV | ff_hot | ac |
-| Untrimmed input offset, 30 mismatch samples | 445 µV standard deviation, 1.01 mV largest | tt | cmrr |
+| Untrimmed input offset, 30 mismatch samples | 480 µV standard deviation, −1.31 mV largest (sample 17) | tt | cmrr |
 | TONE reading over probe gain | 1.0005 to 1.0007 | every corner | system |
 | Smallest gap between a pad gate and a test gate | 0.64 ns | ff_cold | system |
 | Recovery of the probe tone to within 5% after TEST falls at a zero crossing of the tone, longest | 0.028 µs | ss_cold | system |
