@@ -190,10 +190,12 @@ route [tracks [expr {$y - 2}] 2 {ZD VDD Z}] [dict create ZD [expr {$y + 6.2}]]
 
 # M34 M35 with M34B M35B at the ends and a dummy beside each, order
 # dummy M35B M35 M35 M34 M34 M34 M34 M35 M35 M34B dummy
+# The straps are 0.7 apart: a 0.4 um Metal3 strap is wider than 0.39 um, so its
+# neighbour over a long run keeps 0.24 um from it (M3.e), not 0.21 um.
 set y -245
 mos loads sg13_lv_nmos 0 $y 2 1 {DP CMD_IN CMC CMC CMC CMC CMC CMC CMC CMC CMD_IN DN} \
     {DP DP VSS DP VSS DN VSS DN VSS DP VSS DN DN} VSS
-route [dict create DP [expr {$y - 0.62}] VSS $y DN [expr {$y + 0.62}]] \
+route [dict create DP [expr {$y - 0.7}] VSS $y DN [expr {$y + 0.7}]] \
     [dict create DP [expr {$y + 2.0}] DN [expr {$y + 2.0}] CMD_IN [expr {$y + 2.8}] CMC [expr {$y + 3.6}]]
 
 # M39 M38 and M37 M36: drivers, OUTP left
@@ -214,11 +216,11 @@ set stripes {VSS net1 VSS CAS VSS ATAIL VSS ATAIL VSS ATAIL VSS ATAIL VSS CAS VS
 mos vbn sg13_lv_nmos 0 $y 8 2 [repeat 16 VBN] $stripes VSS
 route [tracks [expr {$y - 3}] 2 {net1 CAS ATAIL VSS}] [dict create VBN [expr {$y + 5.2}]]
 
-# MA1 MA2 on the axis side by side, MF beside them
+# MA1 MA2 on the axis side by side, MF beside them, straps 0.7 apart as in the loads
 set y -302
 mos ma12 sg13_lv_nmos -8 $y 2 1 {RM ST} {ZD ATAIL Z} VSS
 mos mf sg13_lv_nmos 8 $y 10 1 Z {VDD CAS} VSS
-route [dict create ZD [expr {$y - 0.62}] ATAIL $y Z [expr {$y + 0.62}] VDD [expr {$y - 3.0}] CAS [expr {$y - 2.2}] VSS [expr {$y - 4.2}]] \
+route [dict create ZD [expr {$y - 0.7}] ATAIL $y Z [expr {$y + 0.7}] VDD [expr {$y - 3.0}] CAS [expr {$y - 2.2}] VSS [expr {$y - 4.2}]] \
     [dict create RM [expr {$y + 2.0}] ST [expr {$y + 2.8}] Z [expr {$y + 6.0}]]
 
 # series chains of rppd units: vias on every head, links alternately top and bottom

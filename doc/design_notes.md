@@ -321,6 +321,8 @@ Besides the ports, the layout labels the inner nets SRP, SRN, ST, STD, DP, DN, n
 
 **Metal2 area.** DRC reported 108 M2.d errors. The lower gate contacts of the 0.5 µm devices (cascodes and input pair) and the heads of RD's 0.5u units carry less than 0.144 µm² of Metal2. Each gets a Metal2 pad of its own, which leaves the generator's calls as they are. The lone VCM pad was too small as well.
 
+**Wide-strap spacing.** A 0.4 µm Metal3 strap is wider than 0.39 µm, so a neighbour over a run of more than 1 µm keeps 0.24 µm from it (M3.e), not the 0.21 µm of M3.b. The loads row and the MA1/MA2 row had three such straps 0.62 µm apart, 0.22 µm of space over runs of 18 to 34 µm (four errors). They are now 0.7 µm apart. Neither signoff's DRC nor the kit's KLayout deck (run_drc.py, all tables but density) reports such a pair: the deck measures each Metal3 shape against the wide parts of Metal3 with shielding on, and the strap's own edge, which lies on the edge of its wide part, shields the pair. A scratch check of M1.e and Mn.e as written (KLayout's space check with a projection limit, on the GDS of the three drawn blocks) finds no error. The wider pitch moves pm_deg at tt from 66.68° to 66.73° (output_loop, tt, extracted with wells).
+
 **Capacitors in units.** The generator draws a cap_cmim of at most 30u a side, so C2P and C2N (37.4u by 37.4u) are two units of 26.45u each, 1399.2 µm² against 1398.8 µm² (0.03%), with 62 µm more edge, about 12 fF (0.55%) more. CC (28u) and CZ (30u) are one unit each. RDP and RDN are drawn as 16 units of 30u a side. LVS merges parallel capacitors and series resistors, so the schematic is unchanged.
 
 ### Strap resistance
