@@ -42,7 +42,7 @@ The figures below come from one run of .ci/run on a clean clone (`signoff run` o
 | Phase margin, cascode driver loop (project row) | at least 45° | 81.7° | ff_cold | stability | three drawn blocks extracted |
 | Settling after 1 µs and 1 ms supply ramps: bias, replica gate drive, supply current and output CM | at most 50 µs | 0.80 µs after the ramp ends | ss_cold | startup | three drawn blocks extracted |
 | Phase margin of the drawn input stage alone (coquia_input) | at least 45° | 52.7° | ff_hot | input_loop | cfia_input extracted, the rest schematic |
-| Phase margin of the drawn output stage alone (coquia_output) | at least 45° | 63.4° | ff_hot | output_loop | cfia_output extracted, the rest schematic |
+| Phase margin of the drawn output stage alone (coquia_output) | at least 45° | 63.5° | ff_hot | output_loop | cfia_output extracted, the rest schematic |
 | Phase margin of the drawn CMFB alone (coquia_cmfb) | at least 45° | 73.6° | ff_hot | cmfb_loop | cfia_cmfb extracted, the rest schematic |
 | Model bandwidth over transistor bandwidth | 0.9 to 1.1 | 0.941 (0.992 at ss_cold) | ff_cold | model | model against the transistors, three drawn blocks extracted |
 | Failed checks of the sequencer's testbench | none | 0 | RTL and synthesised netlist | seqbench | logic |

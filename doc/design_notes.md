@@ -356,7 +356,7 @@ Each piece has its own well, and the outlines on both halves are equal (from the
 | ST | two M21 pieces | 87.36, 38.64 | 174.7 | 77.3 |
 | net2 (op-amp tail) | four pieces of M32 and M33 | 46.26, 29.36 | 185.0 | 117.4 |
 
-At the junction values of "Wells of the drawn blocks" these are 48.7 fF on each of SRP, SRN and ST and 68.3 fF on the tail. With them in, pm_deg was 66.64°, 67.89°, 66.65°, 65.37° and 63.39° at tt, ss_cold, ss_hot, ff_cold and ff_hot, within 0.05° of the table below, and with the netlist of scripts/extracted.py (see "Run time of the extracted blocks") it is 66.68°, 67.94°, 66.70°, 65.40° and 63.42° (`signoff run signoff/coquia_output.toml`, SIGNOFF PASS).
+At the junction values of "Wells of the drawn blocks" these are 48.7 fF on each of SRP, SRN and ST and 68.3 fF on the tail. With them in, pm_deg was 66.64°, 67.89°, 66.65°, 65.37° and 63.39° at tt, ss_cold, ss_hot, ff_cold and ff_hot, within 0.05° of the table below, and with the netlist of scripts/extracted.py (see "Run time of the extracted blocks") it is 66.73°, 67.99°, 66.74°, 65.45° and 63.47° (`signoff run signoff/coquia_output.toml`, SIGNOFF PASS, with the straps of "Wide-strap spacing").
 
 ### Results
 
@@ -370,7 +370,7 @@ DRC is clean, LVS matches, and the drawn area is 92,404 µm², six times the 0.0
 | ff_cold | 65.4 | 51.8 | 67.6 | 3.9 | 385 |
 | ff_hot | 63.4 | 50.6 | 65.7 | 5.3 | 398 |
 
-The first columns come from `signoff run signoff/coquia_output.toml` (output_loop bench, extracted netlist with capacitance only), and the rc column from the scratch run with `parasitics = "rc"`. The schematic gives 67.3° (ff_hot) to 71.8° (ss_cold) on the same bench, so the extracted wiring costs about 4° and lowers the crossover by about 10%.
+The first columns come from `signoff run signoff/coquia_output.toml` (output_loop bench, extracted netlist with capacitance only) on the layout before the well junctions were added and the straps of "Wide-strap spacing" were moved, and the rc column from the scratch run with `parasitics = "rc"`. The schematic gives 67.3° (ff_hot) to 71.8° (ss_cold) on the same bench, so the extracted wiring costs about 4° and lowers the crossover by about 10%.
 
 ## Demodulator (cfia_demod)
 
