@@ -216,7 +216,7 @@ set stripes {VSS net1 VSS CAS VSS ATAIL VSS ATAIL VSS ATAIL VSS ATAIL VSS CAS VS
 mos vbn sg13_lv_nmos 0 $y 8 2 [repeat 16 VBN] $stripes VSS
 route [tracks [expr {$y - 3}] 2 {net1 CAS ATAIL VSS}] [dict create VBN [expr {$y + 5.2}]]
 
-# MA1 MA2 on the axis side by side, MF beside them, straps 0.7 apart as in the loads
+# MA1 MA2 on the axis side by side, MF beside them, the ZD ATAIL Z straps 0.7 apart as in the loads
 set y -302
 mos ma12 sg13_lv_nmos -8 $y 2 1 {RM ST} {ZD ATAIL Z} VSS
 mos mf sg13_lv_nmos 8 $y 10 1 Z {VDD CAS} VSS
